@@ -1,12 +1,20 @@
 # SUBCIA build. Leaf cells are xschem schematics netlisted here; levels above are hand-written SPICE.
 # Every target builds from source into build/ (never committed).
+#
+#   make typical   the main job: the whole amplifier on the schematic at tt, every bench once
+#   make test      netlists, the measurement code's tests, and one short whole-circuit bench
+#   make bypass, make iref-absent, make crossings   design-review and corner-crossing runs
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIG   := signoff/subcia.toml
+SIM      := signoff sim $(CONFIG)
+TT_BENCHES := ac outdc noise idd servo_pm xloop_pm startup cmrr func settle
 
-.PHONY: all netlist clean
+.PHONY: all netlist test unit typical bypass iref-absent crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -17,6 +25,29 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< >build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+# The measurement code's own tests, then the servo loop at tt on the transistors (a short bench
+# that exercises every cell and the top level).
+test: netlist unit
+	$(SIM) servo_pm --corner tt --schematic | tee build/test_servo_pm.log
+	@grep -q 'pm_deg=' build/test_servo_pm.log
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# The whole amplifier at typical, every bench once (mismatch rows at their nominal sample only).
+typical: netlist
+	@mkdir -p build/typical
+	@set -e; for b in $(TT_BENCHES); do \
+	  echo "== $$b"; $(SIM) $$b --corner tt --samples 0 --at vcm=0.5 2>&1 | tee build/typical/$$b.log; \
+	done
+
+# Design review R7 and R6 at typical (not rows: their figures go in docs/design-review.md).
+bypass: netlist
+	$(SIM) bypass --corner tt | tee build/bypass.log
+
+iref-absent: netlist
+	@for c in tt ss_cold ff_hot; do $(SIM) iref_absent --corner $$c; done | tee build/iref_absent.log
 
 clean:
 	rm -rf build

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""Post step of the SUBCIA benches: reads what a deck wrote in $SIGNOFF_DIR and prints its figures.
+
+    python3 benches/post/figures.py BENCH [DIR]
+
+Each figure is printed as 'name = number'. Anything that cannot be measured ends the script with
+exit status 1 and a message, and prints no figure for it.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import subcia_meas as m  # noqa: E402
+
+
+def out(name, value):
+    if not math.isfinite(value):
+        raise m.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def path(d, name):
+    return os.path.join(d, name)
+
+
+def bench_ac(d):
+    t = m.load_table(path(d, "ac_gain.dat"), ["gr", "gi"])
+    fig = m.ac_figures(t["scale"], t["gr"] + 1j * t["gi"])
+    for k in ("gain_1k_db", "bw_hz", "hp_hz"):
+        out(k, fig[k])
+
+
+def loop_pm(d, files, label):
+    """Phase margin of each loop gain file; prints pm_deg for every loop, and its own figures."""
+    for tag, fname in files:
+        t = m.load_table(path(d, fname), ["tr", "ti"])
+        pms, ugfs = m.phase_margins(t["scale"], t["tr"] + 1j * t["ti"])
+        k = pms.index(m.worst(pms))
+        out("pm_deg", pms[k])
+        out(f"{label}{tag}_pm_deg", pms[k])
+        out(f"{label}{tag}_ugf_hz", ugfs[k])
+
+
+def bench_servo_pm(d):
+    loop_pm(d, [("", "servo_loop.dat")], "servo")
+
+
+def bench_xloop_pm(d):
+    loop_pm(d, [(str(k), f"xloop{k}.dat") for k in (1, 2, 3, 4)], "ddcc")
+
+
+def bench_cmrr(d):
+    """CMRR at 50 Hz: Ad over the worst Acm of the swing (vcm, vcm + 20 mV, vcm - 20 mV), per offset."""
+    for tag, name in (("0", "cmrr_db"), ("p", "cmrr_off_db"), ("n", "cmrr_off_db")):
+        a_d = abs(single(path(d, f"ad_{tag}.dat"), "adr", "adi"))
+        a_cm = m.worst([abs(single(path(d, f"acm_{tag}_{sw}.dat"), "acmr", "acmi"))
+                        for sw in ("0", "p", "n")], lower_is_worse=False)
+        if a_d <= 0 or a_cm <= 0:
+            raise m.MeasureError(f"offset {tag}: a gain is zero (Ad {a_d}, Acm {a_cm})")
+        out(name, 20 * math.log10(a_d / a_cm))
+        out(f"acm_{tag}_db", 20 * math.log10(a_cm))
+
+
+def single(fname, re_name, im_name):
+    """The one complex value of a one-point .ac file."""
+    t = m.load_table(fname, [re_name, im_name], min_rows=1)
+    if len(t["scale"]) != 1:
+        raise m.MeasureError(f"{fname}: {len(t['scale'])} points, one expected")
+    return complex(t[re_name][0], t[im_name][0])
+
+
+def bench_func(d):
+    """Gain (dB) and THD (%) of the 1 kHz tone at OUT, over the last 20 ms of the record."""
+    t = m.load_table(path(d, "func.dat"), ["vout", "vdin"])
+    t1 = float(t["scale"][-1])
+    t0 = t1 - 0.02
+    a_out, thd = m.thd_pct(t["scale"], t["vout"], 1e3, t0, t1, harmonics=9, others=[50.0])
+    _, amps = m.tones(t["scale"], t["vdin"], [1e3, 50.0], t0, t1)
+    a_in = amps[0]
+    out("gain_db", 20 * math.log10(a_out / a_in))
+    out("thd_pct", thd)
+
+
+def bench_settle(d):
+    """Time from EN rising until the output's 20 ms mean stays within 20 mV of VDD/2."""
+    t = m.load_table(path(d, "settle.dat"), ["vout", "ven", "vsup"])
+    tt = t["scale"]
+    vdd = float(t["vsup"][-1])
+    above = tt[t["ven"] > vdd / 2]
+    if len(above) == 0:
+        raise m.MeasureError("EN never rises")
+    t_en = float(above[0])
+    ts = m.settle_time(tt, t["vout"], vdd / 2, 0.020, 0.020, t_en, hold=0.02)
+    out("settle_ms", ts * 1e3)
+
+
+def bench_noise(d):
+    """Input-referred noise over 10 Hz - 5 kHz, and the largest contributors by device."""
+    t = m.load_table(path(d, "noise_spec.dat"), ["inoise_spectrum"])
+    vn = m.integrate_density(t["scale"], t["inoise_spectrum"], 10.0, 5e3)
+    out("vn_uvrms", vn * 1e6)
+    tot = m.noise_totals(path(d, "noise_totals.txt"))
+    ranked = m.rank_contributors(tot)
+    for name, v in ranked[:8]:
+        print(f"# contributor {name}: {v * 1e6:.3g} uVrms (input-referred, 5 Hz - 10 kHz)")
+    rpoly = m.group_total(tot, ".rbody")
+    if rpoly <= 0:
+        raise m.MeasureError("the poly resistors made no noise in .noise")
+    print(f"# res_high_po bodies together: {rpoly * 1e6:.3g} uVrms (input-referred, 5 Hz - 10 kHz)")
+    print(f"# 10 kOhm leads: {m.group_total(tot, 'rlead') * 1e6:.3g} uVrms (input-referred, 5 Hz - 10 kHz)")
+
+
+def bench_startup(d):
+    """Time from the ramp until the bias branches are final within 5 % and every X tracks its Ys."""
+    cols = ["d1", "d2", "d3", "d4", "ib1", "ib2", "ib3", "ib4", "ibs", "rdy"]
+    t = m.load_table(path(d, "startup.dat"), cols)
+    sig = [(f"x-tracking {c}", t[c], 0.0, 0.005) for c in ("d1", "d2", "d3", "d4")]
+    # Each IB pin is a PMOS diode's gate: 1.5 mV there is under 5 % of its current in weak or
+    # moderate inversion (n UT ln 1.05 = 1.6 mV), so the band is at least as tight as the row's.
+    sig += [(f"bias {c}", t[c], "final", 0.0015) for c in ("ib1", "ib2", "ib3", "ib4", "ibs")]
+    out("ready_us", m.ready_time(t["scale"], sig, 0.0) * 1e6)
+    rdy = t["rdy"]
+    hi = t["scale"][rdy > 0.5 * rdy.max()]
+    if len(hi) == 0 or rdy.max() < 1.0:
+        raise m.MeasureError("RDY never rises")
+    out("rdy_us", float(hi[0]) * 1e6)
+
+
+def bench_bypass(d):
+    """Recovery after BYP falls: the output's 20 ms mean back within 20 mV of VDD/2."""
+    t = m.load_table(path(d, "bypass.dat"), ["vout", "ven", "vsup"])
+    tt = t["scale"]
+    vdd = float(t["vsup"][-1])
+    high = t["ven"] > vdd / 2
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if len(falls) == 0:
+        raise m.MeasureError("BYP never falls")
+    t_fall = float(tt[falls[0] + 1])
+    out("recover_ms", m.settle_time(tt, t["vout"], vdd / 2, 0.020, 0.020, t_fall, hold=0.02) * 1e3)
+
+
+BENCHES = {
+    "bypass": bench_bypass,
+    "noise": bench_noise,
+    "startup": bench_startup,
+    "ac": bench_ac,
+    "cmrr": bench_cmrr,
+    "func": bench_func,
+    "settle": bench_settle,
+    "servo_pm": bench_servo_pm,
+    "xloop_pm": bench_xloop_pm,
+}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(sorted(BENCHES))}}} [DIR]", file=sys.stderr)
+        return 2
+    d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not d:
+        print("figures.py: no folder (SIGNOFF_DIR unset)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](d)
+    except m.MeasureError as e:
+        print(f"figures.py {argv[1]}: cannot measure: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,24 @@
+* SUBCIA settle: a whole start from enable. EN rises at 1 ms (10 ns edge through 1 kOhm) with
+* +30 mV electrode offset, 20 mV (amplitude) of 50 Hz common mode and a 5 mVpp 1 kHz tone, vcm 0.5 V.
+* settle_ms: from EN rising until the output's mean over 20 ms stays within 20 mV of VDD/2 (held to
+* the end of the 350 ms record). FAST is tied low at the top, so the servo settles at its normal rate.
+* Post: benches/post/figures.py settle.
+.option num_threads=1
+.param vcm=0.5 voff=0.03 vsig=2.5m fsig=1k vcmamp=0.02 fcm=50 acd=0 accm=0
+.include benches/inc/frame.spice
+vdd  vdd 0 {vdd}
+ven  en_s 0 pwl(0 0 1m 0 1.00001m {vdd})
+ren  en_s en 1k
+vbyp byp 0 0
+xdut vdd 0 inp inn out iref en byp clk subcia
+.include netlist/subcia.spice
+.control
+tran 20u 350m 0 20u
+let vout = v(out)
+let ven = v(en)
+let vsup = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat vout ven vsup
+.endc
+.end

@@ -1,0 +1,300 @@
+"""Tests of the SUBCIA measurement code (benches/post): known answers, worst-of in both orders, and
+missing or garbled inputs, which must fail."""
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+import subcia_meas as m  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def write_table(path, names, cols):
+    with open(path, "w") as fh:
+        fh.write(" " + "  ".join(names) + "\n")
+        for row in zip(*cols):
+            fh.write(" " + "  ".join(f"{v:.10e}" for v in row) + "\n")
+
+
+class LoadTable(unittest.TestCase):
+    def setUp(self):
+        self.d = tempfile.mkdtemp()
+
+    def test_reads_columns(self):
+        p = os.path.join(self.d, "a.dat")
+        write_table(p, ["time", "a", "b"], [[0, 1, 2], [5, 6, 7], [-1, -2, -3]])
+        t = m.load_table(p, ["b", "a"])
+        self.assertEqual(list(t["scale"]), [0, 1, 2])
+        self.assertEqual(list(t["a"]), [5, 6, 7])
+        self.assertEqual(list(t["b"]), [-1, -2, -3])
+
+    def test_missing_file(self):
+        with self.assertRaises(m.MeasureError):
+            m.load_table(os.path.join(self.d, "none.dat"), ["a"])
+
+    def test_missing_column(self):
+        p = os.path.join(self.d, "a.dat")
+        write_table(p, ["time", "a"], [[0, 1, 2], [5, 6, 7]])
+        with self.assertRaises(m.MeasureError):
+            m.load_table(p, ["b"])
+
+    def test_garbled(self):
+        for i, text in enumerate([" time a\n 0 1\n 1 x\n", " time a\n 0 1\n 1\n",
+                                  " time a\n 0 nan\n 1 2\n", " time a\n 1 1\n 0 2\n", ""]):
+            p = os.path.join(self.d, f"g{i}.dat")
+            with open(p, "w") as fh:
+                fh.write(text)
+            with self.assertRaises(m.MeasureError, msg=repr(text)):
+                m.load_table(p, ["a"])
+
+    def test_case_file(self):
+        # tests/cases/ac_one_pole.dat: a one-pole response written in ngspice's wrdata layout.
+        t = m.load_table(os.path.join(CASES, "ac_one_pole.dat"), ["gr", "gi"])
+        self.assertGreater(len(t["scale"]), 100)
+
+
+class AcFigures(unittest.TestCase):
+    def band(self, a0, f_lo, f_hi):
+        f = np.logspace(-1, 6, 281)
+        s = 1j * f
+        g = a0 * (s / f_lo) / (1 + s / f_lo) / (1 + s / f_hi)
+        return f, g
+
+    def test_band_pass(self):
+        f, g = self.band(100.0, 16.0, 19e3)
+        fig = m.ac_figures(f, g)
+        self.assertAlmostEqual(fig["gain_1k_db"], 40.0, delta=0.02)
+        self.assertAlmostEqual(fig["bw_hz"] / 19e3, 1.0, delta=0.02)
+        self.assertAlmostEqual(fig["hp_hz"] / 16.0, 1.0, delta=0.02)
+
+    def test_edges_not_swapped(self):
+        f, g = self.band(10.0, 3.0, 50e3)
+        fig = m.ac_figures(f, g)
+        self.assertLess(fig["hp_hz"], 1e3)
+        self.assertGreater(fig["bw_hz"], 1e3)
+        self.assertAlmostEqual(fig["hp_hz"] / 3.0, 1.0, delta=0.03)
+
+    def test_no_crossing_fails(self):
+        f = np.logspace(1, 4, 50)
+        with self.assertRaises(m.MeasureError):
+            m.ac_figures(f, np.full(50, 10.0 + 0j))
+
+    def test_case_file(self):
+        t = m.load_table(os.path.join(CASES, "ac_one_pole.dat"), ["gr", "gi"])
+        fig = m.ac_figures(t["scale"], t["gr"] + 1j * t["gi"])
+        # Typed in with the file: gain 100 (40 dB), poles at 20 Hz (high-pass) and 15 kHz.
+        self.assertAlmostEqual(fig["gain_1k_db"], 40.0, delta=0.05)
+        self.assertAlmostEqual(fig["bw_hz"] / 15e3, 1.0, delta=0.02)
+        self.assertAlmostEqual(fig["hp_hz"] / 20.0, 1.0, delta=0.02)
+
+
+class PhaseMargin(unittest.TestCase):
+    def two_pole(self, a0, p1, p2):
+        f = np.logspace(0, 9, 361)
+        s = 1j * f
+        return f, a0 / (1 + s / p1) / (1 + s / p2)
+
+    def expected(self, a0, p1, p2):
+        # Solve |T| = 1 for the two-pole loop, then PM = 180 - atan(fc/p1) - atan(fc/p2).
+        lo, hi = p1, 1e10
+        for _ in range(200):
+            mid = math.sqrt(lo * hi)
+            mag = a0 / math.hypot(1, mid / p1) / math.hypot(1, mid / p2)
+            lo, hi = (mid, hi) if mag > 1 else (lo, mid)
+        fc = lo
+        return 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2)), fc
+
+    def test_known_margins(self):
+        for a0, p1, p2 in ((1e3, 1e3, 2e6), (1e4, 100.0, 1e5), (300.0, 1e4, 5e6)):
+            f, t = self.two_pole(a0, p1, p2)
+            pms, ugfs = m.phase_margins(f, t)
+            pm, fc = self.expected(a0, p1, p2)
+            self.assertEqual(len(pms), 1)
+            self.assertAlmostEqual(pms[0], pm, delta=0.5)
+            self.assertAlmostEqual(ugfs[0] / fc, 1.0, delta=0.02)
+
+    def test_sign_matters(self):
+        # A loop with the wrong sign (positive feedback at DC) has no margin at all.
+        f, t = self.two_pole(1e3, 1e3, 2e6)
+        pm_right = m.phase_margins(f, t)[0][0]
+        pm_wrong = m.phase_margins(f, -t)[0][0]
+        self.assertGreater(pm_right, 45)
+        self.assertLess(pm_wrong, 45)
+
+    def test_integrator(self):
+        f = np.logspace(-2, 5, 281)
+        t = 16.0 / (1j * f)
+        pms, ugfs = m.phase_margins(f, t)
+        self.assertAlmostEqual(pms[0], 90.0, delta=0.1)
+        self.assertAlmostEqual(ugfs[0] / 16.0, 1.0, delta=0.01)
+
+    def test_no_gain_fails(self):
+        f = np.logspace(0, 6, 61)
+        with self.assertRaises(m.MeasureError):
+            m.phase_margins(f, 0.5 / (1 + 1j * f / 1e3))
+        with self.assertRaises(m.MeasureError):
+            m.phase_margins(f, np.full(61, 10.0 + 0j))
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(m.worst([70.0, 66.5]), 66.5)
+        self.assertEqual(m.worst([66.5, 70.0]), 66.5)
+        self.assertEqual(m.worst([1e-4, 3e-4], lower_is_worse=False), 3e-4)
+        self.assertEqual(m.worst([3e-4, 1e-4], lower_is_worse=False), 3e-4)
+
+    def test_empty_fails(self):
+        with self.assertRaises(m.MeasureError):
+            m.worst([])
+
+
+class Tones(unittest.TestCase):
+    def test_amplitudes(self):
+        t = np.linspace(0, 0.045, 20001)
+        y = 0.9 + 0.25 * np.sin(2 * np.pi * 1e3 * t + 0.3) + 0.001 * np.sin(2 * np.pi * 50 * t)
+        y += 0.0025 * np.sin(2 * np.pi * 3e3 * t)
+        dc, (a1, a50, a3) = m.tones(t, y, [1e3, 50.0, 3e3], 0.025, 0.045)
+        self.assertAlmostEqual(dc, 0.9, delta=1e-6)
+        self.assertAlmostEqual(a1, 0.25, delta=1e-5)
+        self.assertAlmostEqual(a50, 0.001, delta=1e-5)
+        self.assertAlmostEqual(a3, 0.0025, delta=1e-6)
+
+    def test_thd(self):
+        t = np.linspace(0, 0.045, 40001)
+        y = 0.25 * np.sin(2 * np.pi * 1e3 * t) + 0.0025 * np.sin(2 * np.pi * 2e3 * t)
+        y += 0.00125 * np.cos(2 * np.pi * 3e3 * t) + 0.002 * np.sin(2 * np.pi * 50 * t)
+        a1, thd = m.thd_pct(t, y, 1e3, 0.025, 0.045, harmonics=9, others=[50.0])
+        self.assertAlmostEqual(a1, 0.25, delta=1e-5)
+        self.assertAlmostEqual(thd, 100 * math.hypot(0.0025, 0.00125) / 0.25, delta=0.005)
+
+    def test_window_outside_fails(self):
+        t = np.linspace(0, 0.01, 101)
+        with self.assertRaises(m.MeasureError):
+            m.tones(t, np.sin(t), [1e3], 0.0, 0.02)
+
+
+class Settling(unittest.TestCase):
+    def test_exponential(self):
+        # Output mean 0.9 + 0.5 exp(-(t - 0.001)/0.02) after EN at 1 ms, with a 1 kHz tone on top:
+        # within 20 mV when 0.5 exp(-x/0.02) = 0.02, x = 0.02 ln 25 = 64.4 ms (+ the 20 ms mean's lag).
+        t = np.linspace(0, 0.35, 70001)
+        y = 0.9 + np.where(t > 0.001, 0.5 * np.exp(-(t - 0.001) / 0.02), 0.5)
+        y = y + 0.2 * np.sin(2 * np.pi * 1e3 * t)
+        ts = m.settle_time(t, y, 0.9, 0.02, 0.02, 0.001, hold=0.02)
+        self.assertGreater(ts, 0.0644)
+        self.assertLess(ts, 0.0644 + 0.02)
+
+    def test_from_below(self):
+        t = np.linspace(0, 0.35, 70001)
+        y = 0.9 - np.where(t > 0.001, 0.5 * np.exp(-(t - 0.001) / 0.02), 0.5)
+        ts = m.settle_time(t, y, 0.9, 0.02, 0.02, 0.001, hold=0.02)
+        self.assertAlmostEqual(ts, 0.0644, delta=0.015)
+
+    def test_never_settles_fails(self):
+        t = np.linspace(0, 0.35, 7001)
+        with self.assertRaises(m.MeasureError):
+            m.settle_time(t, 0.9 + 0.1 * t, 0.9, 0.02, 0.02, 0.001, hold=0.02)
+
+    def test_ready_time(self):
+        t = np.linspace(0, 1e-3, 1001)
+        a = np.where(t < 200e-6, 1.0, 0.0)            # tracking error: inside after 200 us
+        b = 1.0 - np.exp(-t / 50e-6)                 # bias: final 1, within 5 % after 150 us
+        r = m.ready_time(t, [("a", a, 0.0, 0.005), ("b", b, "final", 0.05)], 0.0)
+        self.assertAlmostEqual(r, 200e-6, delta=2e-6)
+        r2 = m.ready_time(t, [("b", b, "final", 0.05), ("a", a, 0.0, 0.005)], 0.0)
+        self.assertEqual(r, r2)
+        r3 = m.ready_time(t, [("b", b, "final", 0.05)], 0.0)
+        self.assertAlmostEqual(r3, 50e-6 * math.log(20), delta=2e-6)
+
+    def test_ready_not_steady_fails(self):
+        t = np.linspace(0, 1e-3, 1001)
+        with self.assertRaises(m.MeasureError):
+            m.ready_time(t, [("ramp", t * 1e3, "final", 0.05)], 0.0)
+
+
+class Noise(unittest.TestCase):
+    def test_white(self):
+        f = np.logspace(np.log10(5), 4, 121)
+        d = np.full_like(f, 10e-9)
+        self.assertAlmostEqual(m.integrate_density(f, d, 10, 5e3), 10e-9 * math.sqrt(4990), delta=1e-12)
+
+    def test_flicker(self):
+        f = np.logspace(np.log10(5), 4, 121)
+        d = 100e-9 / np.sqrt(f)   # S = 1e-14 / f: integral 1e-14 ln(500)
+        self.assertAlmostEqual(m.integrate_density(f, d, 10, 5e3) / math.sqrt(1e-14 * math.log(500)),
+                               1.0, delta=1e-6)
+
+    def test_band_outside_fails(self):
+        f = np.logspace(1.5, 3, 20)
+        with self.assertRaises(m.MeasureError):
+            m.integrate_density(f, np.full_like(f, 1e-9), 10, 5e3)
+
+    def test_totals(self):
+        p = os.path.join(CASES, "noise_totals.txt")
+        tot = m.noise_totals(p)
+        ranked = m.rank_contributors(tot)
+        self.assertEqual(ranked[0][0], "m.xdut.x1.msky130_fd_pr__pfet_01v8")
+        self.assertLess(ranked[1][1], ranked[0][1])
+        self.assertAlmostEqual(m.group_total(tot, "rlead"), math.hypot(0.9e-6, 0.9e-6), delta=1e-12)
+
+    def test_garbled_totals_fails(self):
+        d = tempfile.mkdtemp()
+        p = os.path.join(d, "t.txt")
+        with open(p, "w") as fh:
+            fh.write("inoise_total = 1e-6\ninoise_total_r1 = abc\n")
+        with self.assertRaises(m.MeasureError):
+            m.noise_totals(p)
+        with open(p, "w") as fh:
+            fh.write("onoise_total = 1e-6\n")
+        with self.assertRaises(m.MeasureError):
+            m.noise_totals(p)
+
+
+class Cli(unittest.TestCase):
+    def run_cli(self, bench, d):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "figures.py"),
+                               bench, d], capture_output=True, text=True)
+
+    def test_ac_case(self):
+        d = tempfile.mkdtemp()
+        with open(os.path.join(CASES, "ac_one_pole.dat")) as src, \
+                open(os.path.join(d, "ac_gain.dat"), "w") as dst:
+            dst.write(src.read())
+        r = self.run_cli("ac", d)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        figs = dict(ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln)
+        self.assertAlmostEqual(float(figs["gain_1k_db"]), 40.0, delta=0.05)
+
+    def test_missing_input_fails(self):
+        for bench in ("ac", "cmrr", "func", "settle", "noise", "startup", "servo_pm", "xloop_pm"):
+            r = self.run_cli(bench, tempfile.mkdtemp())
+            self.assertEqual(r.returncode, 1, bench)
+            self.assertNotIn(" = ", r.stdout, bench)
+
+    def test_cmrr_picks_worst_acm(self):
+        d = tempfile.mkdtemp()
+        for tag in ("0", "p", "n"):
+            write_table(os.path.join(d, f"ad_{tag}.dat"), ["frequency", "adr", "adi"], [[50], [99.0], [-5.0]])
+            for sw, acm in (("0", 1e-3), ("p", 3e-3 if tag == "p" else 1e-3), ("n", 2e-3)):
+                write_table(os.path.join(d, f"acm_{tag}_{sw}.dat"), ["frequency", "acmr", "acmi"],
+                            [[50], [0.0], [acm]])
+        r = self.run_cli("cmrr", d)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        vals = [ln.split(" = ") for ln in r.stdout.splitlines() if ln.startswith("cmrr")]
+        ad = abs(99 - 5j)
+        self.assertEqual(vals[0][0], "cmrr_db")
+        self.assertAlmostEqual(float(vals[0][1]), 20 * math.log10(ad / 2e-3), delta=1e-3)
+        self.assertAlmostEqual(float(vals[1][1]), 20 * math.log10(ad / 3e-3), delta=1e-3)
+        self.assertAlmostEqual(float(vals[2][1]), 20 * math.log10(ad / 2e-3), delta=1e-3)
+
+
+if __name__ == "__main__":
+    unittest.main()
