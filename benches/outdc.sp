@@ -3,8 +3,12 @@
 * integrator, so at DC it holds CS at the offset and nulls its own input; the operating point is
 * that state, checked to converge (a failed operating point would fall back to a transient).
 * Printed beside err_mv (design review R2, R3): the OTA's input error (TAP - VMID), the voltage held
-* on CS (FB - VOM), and VMID's own error against VDD/2.
+* on CS (FB - VOM), VMID's own error against VDD/2, and ijfb_pa, the net junction current into FB
+* (FB's p+ cascode drain brings current in; its n+ cascode drain and the SHORT switch's take it out;
+* a reverse-biased junction's ibd reads negative for both device types). gmin is set to 1e-18 S: the
+* default 1e-12 S across every junction is ~1 pA at 1 V, ten times FB's whole budget.
 .option num_threads=1
+.option gmin=1e-18
 .param vcm=0.5 voff=0.03 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0
 .include benches/inc/frame.spice
 vdd  vdd 0 {vdd}
@@ -28,6 +32,9 @@ foreach vo 0.03 -0.03
   echo "ota_in_uv = $&ota_in"
   echo "vcs_mv = $&vcs"
   echo "vmid_err_mv = $&vmid_err"
+  let jfb = -@m.xdut.xcore.xservo.xmpoc.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcore.xservo.xmnsc.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xcore.xservo.xmsw.msky130_fd_pr__nfet_01v8[ibd]
+  let jfb_pa = jfb*1e12
+  echo "ijfb_pa = $&jfb_pa"
 end
 .endc
 .end

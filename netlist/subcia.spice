@@ -16,7 +16,7 @@ xbias  VDD VSS IREF EN RDY IB1 IB2 IB3 IB4 IBS bias
 xdiv   VDD VSS EN VDIV refdiv
 xpre   VDD VSS INP INN VOP VOM VMID IB1 IB2 X1 XS1 X2 XS2 preamp_core
 *      VDD VSS Y1   Y2   Y3   X    XS   Z    IB
-xd3    VDD VSS VOP  FB   VMID X3   XS3  OUT  IB3 ddcc3
+xd3    VDD VSS VOP  FB   VMID X3   XS3  OUT  IB3 ddcc
 xd4    VDD VSS VDIV VDIV VDIV VMID XS4  IB4 ddcc4
 * Second-stage resistors, in runit (9.95 kOhm at tt):
 *   R4 = R3a = 5 units (49.8 kOhm); R3 = R3a + R3b = 84 units (836 kOhm): R3/R4 = 16.8 by count.

@@ -136,6 +136,20 @@ class PhaseMargin(unittest.TestCase):
         self.assertAlmostEqual(pms[0], 90.0, delta=0.1)
         self.assertAlmostEqual(ugfs[0] / 16.0, 1.0, delta=0.01)
 
+    def test_double_injection(self):
+        # Driver: V_X = -A V_XS through Zo; load: XS gate Zi. True T = A Zi / (Zi + Zo); voltage
+        # injection alone reads A + Zo/Zi, current injection (1 + A) Zi/Zo.
+        f = np.logspace(2, 8, 121)
+        s = 1j * f
+        a = 1e3 / (1 + s / 1e3)
+        zo = 60.0 + s * 1e-2          # output impedance rising with frequency
+        zi = 1 / (s * 1e-12)          # 1 pF of gate
+        tv = a + zo / zi
+        ti = (1 + a) * zi / zo
+        t = m.double_injection(tv, ti)
+        self.assertTrue(np.allclose(t, a * zi / (zi + zo), rtol=1e-9))
+        self.assertFalse(np.allclose(tv, a * zi / (zi + zo), rtol=1e-3))
+
     def test_no_gain_fails(self):
         f = np.logspace(0, 6, 61)
         with self.assertRaises(m.MeasureError):

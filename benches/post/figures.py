@@ -35,10 +35,22 @@ def bench_ac(d):
 
 
 def loop_pm(d, files, label):
-    """Phase margin of each loop gain file; prints pm_deg for every loop, and its own figures."""
+    """Phase margin of each loop; prints pm_deg for every loop, and its own figures.
+
+    files: (tag, loop gain file) or (tag, (voltage-injection file, current-injection file)).
+    """
     for tag, fname in files:
-        t = m.load_table(path(d, fname), ["tr", "ti"])
-        pms, ugfs = m.phase_margins(t["scale"], t["tr"] + 1j * t["ti"])
+        if isinstance(fname, tuple):
+            tv = m.load_table(path(d, fname[0]), ["tvr", "tvi"])
+            ti = m.load_table(path(d, fname[1]), ["tir", "tii"])
+            if len(tv["scale"]) != len(ti["scale"]) or np.any(tv["scale"] != ti["scale"]):
+                raise m.MeasureError(f"{fname[0]} and {fname[1]} have different sweeps")
+            f = tv["scale"]
+            loop = m.double_injection(tv["tvr"] + 1j * tv["tvi"], ti["tir"] + 1j * ti["tii"])
+        else:
+            t = m.load_table(path(d, fname), ["tr", "ti"])
+            f, loop = t["scale"], t["tr"] + 1j * t["ti"]
+        pms, ugfs = m.phase_margins(f, loop)
         k = pms.index(m.worst(pms))
         out("pm_deg", pms[k])
         out(f"{label}{tag}_pm_deg", pms[k])
@@ -50,7 +62,7 @@ def bench_servo_pm(d):
 
 
 def bench_xloop_pm(d):
-    loop_pm(d, [(str(k), f"xloop{k}.dat") for k in (1, 2, 3, 4)], "ddcc")
+    loop_pm(d, [(str(k), (f"xloop{k}_v.dat", f"xloop{k}_i.dat")) for k in (1, 2, 3, 4)], "ddcc")
 
 
 def bench_cmrr(d):

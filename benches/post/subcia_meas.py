@@ -134,6 +134,17 @@ def phase_margins(f, loop):
     return pms, ugfs
 
 
+def double_injection(tv, ti):
+    """Middlebrook's double injection: the loop gain from the voltage- and current-injection ratios,
+    T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    tv = np.asarray(tv, complex)
+    ti = np.asarray(ti, complex)
+    den = tv + ti + 2
+    if np.any(den == 0):
+        raise MeasureError("double injection: Tv + Ti + 2 is zero")
+    return (tv * ti - 1) / den
+
+
 def worst(values, lower_is_worse=True):
     """The worst of several figures: the least (or the greatest)."""
     vals = list(values)
