@@ -10,7 +10,13 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* no transient-op fallback: an operating point that does not converge fails the run
+optran 1 1 1 0 10u 0
 op
+if $sim_status <> 0
+  echo "ac: operating point failed"
+  quit 1
+end
 let vmid_err_mv = (v(out) - v(vdd)/2)*1000
 echo "op_out_err_mv = $&vmid_err_mv"
 ac dec 40 0.1 1meg

@@ -15,9 +15,15 @@ rbyp byp_s byp 1k
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* no transient-op fallback: an operating point that does not converge fails the run
+optran 1 1 1 0 10u 0
 foreach vo 0.002 0.03 -0.03
   alter voffs dc = $vo
   op
+  if $sim_status <> 0
+    echo "bypass: operating point failed"
+    quit 1
+  end
   let gain = (v(out) - v(xdut.vmid))/$vo
   let ix3_ua = (v(xdut.x3) - v(xdut.vmid))/49.8e3*1e6
   let imid_ua = ((v(xdut.xcore.vop) - v(xdut.vmid))/99.5e3 + (v(xdut.xcore.vom) - v(xdut.vmid))/99.5e3 + (v(xdut.x3) - v(xdut.vmid))/49.8e3 + (v(xdut.tap) - v(xdut.vmid))/49.8e3)*1e6

@@ -16,6 +16,8 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* no transient-op fallback: an operating point that does not converge fails the run
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 let offs = vector(3)
@@ -34,6 +36,10 @@ foreach tag 0 p n
     let vc = vcm0 + dvs[j]
     alter vcmsrc dc = $&vc
     op
+    if $sim_status <> 0
+      echo "cmrr: operating point failed"
+      quit 1
+    end
     if j = 0
       let iz1_na = (v(xdut.xcore.vop) - v(xdut.vmid))/99.5e3*1e9
       echo "iz1_{$tag}_na = $&iz1_na"

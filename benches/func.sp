@@ -13,7 +13,13 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* no transient-op fallback: an operating point that does not converge fails the run
+optran 1 1 1 0 10u 0
 op
+if $sim_status <> 0
+  echo "func: operating point failed"
+  quit 1
+end
 let iz1_na = (v(xdut.xcore.vop) - v(xdut.vmid))/99.5e3*1e9
 echo "iz1_na = $&iz1_na"
 tran 5u 45m 0 5u

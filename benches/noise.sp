@@ -13,7 +13,13 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* no transient-op fallback: an operating point that does not converge fails the run
+optran 1 1 1 0 10u 0
 op
+if $sim_status <> 0
+  echo "noise: operating point failed"
+  quit 1
+end
 noise v(out) vdif dec 40 5 10k 1
 print all > noise_totals.txt
 setplot noise1

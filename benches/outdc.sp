@@ -1,14 +1,16 @@
 * SUBCIA outdc: |OUT - VDD/2| after the servo settles, with +30 mV and with -30 mV of electrode
 * offset, one mismatch sample a run. The settled state is the operating point: the servo is an
 * integrator, so at DC it holds CS at the offset and nulls its own input; the operating point is
-* that state, checked to converge (a failed operating point would fall back to a transient).
+* that state, checked to converge (one that does not fails the run, below).
 * Printed beside err_mv (design review R2, R3): the OTA's input error (TAP - VMID), the voltage held
 * on CS (FB - VOM), VMID's own error against VDD/2, and ijfb_pa, the net junction current into FB
 * (FB's p+ cascode drain brings current in; its n+ cascode drain and the SHORT switch's take it out;
-* a reverse-biased junction's ibd reads negative for both device types). gmin is set to 1e-18 S: the
-* default 1e-12 S across every junction is ~1 pA at 1 V, ten times FB's whole budget.
+* a reverse-biased junction's ibd reads negative for both device types). gmin (1e-18 S) and rshunt
+* come from signoff/subcia.toml.
+* ngspice's last-resort 'transient op' (10 us of transient, reported as if it were a DC point) is
+* switched off by 'optran' with a zero step, so an operating point that does not converge fails
+* the run instead of printing the unsettled state.
 .option num_threads=1
-.option gmin=1e-18
 .param vcm=0.5 voff=0.03 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0
 .include benches/inc/frame.spice
 vdd  vdd 0 {vdd}
@@ -17,10 +19,12 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* no transient-op fallback: an operating point that does not converge fails the run
+optran 1 1 1 0 10u 0
 foreach vo 0.03 -0.03
   alter voffs dc = $vo
   op
-  if $#plots = 0
+  if $sim_status <> 0
     echo "outdc: operating point failed"
     quit 1
   end

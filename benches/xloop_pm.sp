@@ -25,9 +25,15 @@ iinj4 0 xs4 dc 0 ac 0
 xdut vdd 0 inp inn out iref en byp clk tap tap x1 xs1 x2 xs2 x3 xs3 vmid xs4 subcia_core
 .include netlist/subcia.spice
 .control
+* no transient-op fallback: an operating point that does not converge fails the run
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 op
+if $sim_status <> 0
+  echo "xloop_pm: operating point failed"
+  quit 1
+end
 alter vinj1 acmag = 1
 ac dec 40 100 1g
 let tv = -v(x1)/v(xs1)
