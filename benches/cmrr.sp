@@ -16,8 +16,9 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
-* no transient-op fallback: an operating point that does not converge fails the run
-optran 1 1 1 0 10u 0
+* Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
+* point that does not converge fails the run
+optran 0 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 let offs = vector(3)
@@ -38,6 +39,12 @@ foreach tag 0 p n
     op
     if $sim_status <> 0
       echo "cmrr: operating point failed"
+      quit 1
+    end
+    * the amplifier's working state, not the latched one (VMID pulled far from VDD/2, servo railed)
+    let vmid_off = abs(v(xdut.vmid) - v(vdd)/2)
+    if vmid_off > 0.05
+      echo "cmrr: operating point is not the working state: VMID $&vmid_off V from VDD/2"
       quit 1
     end
     if j = 0

@@ -19,8 +19,9 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
-* no transient-op fallback: an operating point that does not converge fails the run
-optran 1 1 1 0 10u 0
+* Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
+* point that does not converge fails the run
+optran 0 1 1 0 10u 0
 foreach vo 0.03 -0.03
   alter voffs dc = $vo
   op

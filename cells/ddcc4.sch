@@ -79,18 +79,6 @@ C {lab_pin.sym} 1980 250 0 0 {name=l42 sig_type=std_logic lab=VCNF}
 C {lab_pin.sym} 2020 280 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 250 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {VCNF diode: long L sets the fold-node Vds ~0.2 V (sink saturated)} 2040 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 250 0 0 {name=MB3 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2520 220 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2480 250 0 0 {name=l46 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2520 280 0 0 {name=l47 sig_type=std_logic lab=VCNZ}
-C {lab_pin.sym} 2520 250 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {VCNZ branch source} 2540 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MNZ L=8 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l49 sig_type=std_logic lab=VCNZ}
-C {lab_pin.sym} -20 500 0 0 {name=l50 sig_type=std_logic lab=VCNZ}
-C {lab_pin.sym} 20 530 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 500 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {VCNZ diode: sets MXN/MZN Vds ~0.1 V} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MNCP L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 0 {name=l53 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 480 500 0 0 {name=l54 sig_type=std_logic lab=VBN}
@@ -127,24 +115,6 @@ C {lab_pin.sym} -20 750 0 0 {name=l74 sig_type=std_logic lab=VCT}
 C {lab_pin.sym} 20 780 0 0 {name=l75 sig_type=std_logic lab=VCT}
 C {lab_pin.sym} 20 750 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {VCT diode: long L, sets tail Vsd ~0.2 V} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 750 0 0 {name=MNCZ L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 720 0 0 {name=l77 sig_type=std_logic lab=VCPZ}
-C {lab_pin.sym} 480 750 0 0 {name=l78 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 520 780 0 0 {name=l79 sig_type=std_logic lab=MNCZS}
-C {lab_pin.sym} 520 750 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {VCPZ sink (top of two L=20 in series: ~1/4 of MNB)} 540 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=MNCZB L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 720 0 0 {name=l81 sig_type=std_logic lab=MNCZS}
-C {lab_pin.sym} 980 750 0 0 {name=l82 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1020 780 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 750 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {VCPZ sink (bottom)} 1040 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 750 0 0 {name=MPZ L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 0 {name=l85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 750 0 0 {name=l86 sig_type=std_logic lab=VCPZ}
-C {lab_pin.sym} 1520 780 0 0 {name=l87 sig_type=std_logic lab=VCPZ}
-C {lab_pin.sym} 1520 750 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {VCPZ diode: sets MXP/MZP Vsd ~0.1 V} 1540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=MNAB L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 720 0 0 {name=l89 sig_type=std_logic lab=VABP}
 C {lab_pin.sym} 1980 750 0 0 {name=l90 sig_type=std_logic lab=VBN}
@@ -268,27 +238,15 @@ T {class-AB floating source: carries the fold current If; sets Iq with the VABP/
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1750 0 0 {name=MXP L=2.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1720 0 0 {name=l169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1750 0 0 {name=l170 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 20 1780 0 0 {name=l171 sig_type=std_logic lab=XP1}
+C {lab_pin.sym} 20 1780 0 0 {name=l171 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 1750 0 0 {name=l172 sig_type=std_logic lab=VDD}
-T {X pull-up: W/L 2 lvt: Vsg keeps fold-mirror headroom at ff_hot, gm when sourcing 0.9 uA} 40 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1750 0 0 {name=MXPC L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 1720 0 0 {name=l173 sig_type=std_logic lab=XP1}
-C {lab_pin.sym} 480 1750 0 0 {name=l174 sig_type=std_logic lab=VCPZ}
-C {lab_pin.sym} 520 1780 0 0 {name=l175 sig_type=std_logic lab=X}
-C {lab_pin.sym} 520 1750 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {X pull-up cascode (VCPZ, shared with Z): equal Vds for X and Z devices (R1)} 540 1790 0 0 0.2 0.2 {}
+T {X pull-up: W/L 2 lvt: Vsg keeps fold-mirror headroom at ff_hot; drain on X, no cascode (no Z to match): full drive for VMID} 40 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=MXN L=5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1720 0 0 {name=l177 sig_type=std_logic lab=XN1}
+C {lab_pin.sym} 1020 1720 0 0 {name=l177 sig_type=std_logic lab=X}
 C {lab_pin.sym} 980 1750 0 0 {name=l178 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1020 1780 0 0 {name=l179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1750 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {X pull-down: 100 um2 (nfet flicker, R5), W/L 4 weak inversion: saturated at Vds ~0.1 V with 1 uA} 1040 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1750 0 0 {name=MXNC L=2 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 1720 0 0 {name=l181 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1480 1750 0 0 {name=l182 sig_type=std_logic lab=VCNZ}
-C {lab_pin.sym} 1520 1780 0 0 {name=l183 sig_type=std_logic lab=XN1}
-C {lab_pin.sym} 1520 1750 0 0 {name=l184 sig_type=std_logic lab=VSS}
-T {X pull-down cascode (VCNZ, shared with Z): lvt, wide so X works down to 0.23 V sinking 0.9 uA} 1540 1790 0 0 0.2 0.2 {}
+T {X pull-down: 100 um2 (nfet flicker, R5); drain on X, no cascode: sinks what DDCC3 can source into VMID (R7; else the amplifier latches)} 1040 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1750 0 0 {name=CGG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1720 0 0 {name=l185 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2000 1780 0 0 {name=l186 sig_type=std_logic lab=GN}

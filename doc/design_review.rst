@@ -17,8 +17,16 @@ Run: the ``cmrr`` bench takes the common-mode gain at electrode offset 0, +30 mV
 the worst small-signal gain over the 20 mV swing, vcm and vcm +/- 20 mV), at vcm 0.3 and 0.7 V.
 The offset cases are held by the project's own row ``cmrr_50hz_offset`` (at least 66 dB, 20
 fixed-seed samples, every corner). The case holds: at tt, vcm 0.3 V, with no mismatch, CMRR is
-128 dB at zero offset and 71 dB with +/-30 mV (common-mode gain to OUT -86.7 dB against
--29.5 dB).
+134 dB at zero offset and 69 dB with +/-30 mV (``signoff sim signoff/subcia.toml cmrr --corner tt
+--samples 0 --at vcm=0.3``).
+
+With mismatch the offset is not the only term. In the whole sign-off run the worst CMRR with
+offset is 55.6 dB (ff_hot, vcm 0.3 V), 64.1 dB at ss_cold and 63.4 dB at tt, and without offset
+59.6 dB (ff_hot), 63.9 dB (ss_cold) and 66.1 dB (tt). The cause is the same: the X stage's pull-up
+or pull-down copies reach triode (Vds 17-63 mV), so the Z copy follows X's voltage. Five attempts
+at the Z mirror's cascode bias are recorded in ``docs/failures.md``; the fourth is kept (ss_cold
+from 50.5 to 64.1 dB with offset, and a latched DC state removed). Both rows stay in
+``signoff/pending`` with these figures.
 
 2. CLK stopping during the FAST count
 -------------------------------------

@@ -259,6 +259,16 @@ class Noise(unittest.TestCase):
         self.assertLess(ranked[1][1], ranked[0][1])
         self.assertAlmostEqual(m.group_total(tot, "rlead"), math.hypot(0.9e-6, 0.9e-6), delta=1e-12)
 
+    def test_totals_ngspice45_layout(self):
+        tot = m.noise_totals(os.path.join(CASES, "noise_totals_ngspice45.txt"))
+        ranked = m.rank_contributors(tot)
+        names = [n for n, _ in ranked]
+        self.assertEqual(names[0], "m.xdut.xb.msky130_fd_pr__nfet_01v8")
+        self.assertEqual(names[1], "m.xdut.xa.msky130_fd_pr__pfet_01v8_lvt")
+        self.assertNotIn("m.xdut.xa.msky130_fd_pr__pfet_01v8_lvt.id", names)
+        self.assertEqual(len(ranked), 4)
+        self.assertAlmostEqual(m.group_total(tot, ".rbody"), 3e-7, delta=1e-15)
+
     def test_garbled_totals_fails(self):
         d = tempfile.mkdtemp()
         p = os.path.join(d, "t.txt")

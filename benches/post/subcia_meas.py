@@ -306,14 +306,22 @@ def noise_totals(path):
 
 
 def rank_contributors(tot):
-    """Input-referred totals by device, largest first (sub-generators _thermal, _1overf, ... left out)."""
+    """Input-referred totals by device, largest first (sub-generators _thermal, _1overf, ... left out).
+
+    ngspice 45 names a resistor's total 'inoise_total_r.NAME' with sub-generators '_thermal' and
+    '_1overf', and a MOS's 'inoise_total.m.NAME' with sub-generators '.1overf', '.id', '.rd', ...;
+    both layouts are read.
+    """
+    subs = ("thermal", "1overf", "id", "rd", "rs", "rg", "flicker", "shot", "igs", "igd", "igb")
     devs = []
     for name, v in tot.items():
-        if not name.startswith("inoise_total_"):
+        if name.startswith("inoise_total_"):
+            dev = name[len("inoise_total_"):]
+        elif name.startswith("inoise_total."):
+            dev = name[len("inoise_total."):]
+        else:
             continue
-        dev = name[len("inoise_total_"):]
-        if any(dev.endswith(sfx) for sfx in ("_thermal", "_1overf", "_id", "_rd", "_rs", "_rg",
-                                             "_flicker", "_shot", "_igs", "_igd", "_igb")):
+        if any(dev.endswith(sep + sfx) for sfx in subs for sep in ("_", ".")):
             continue
         devs.append((dev, v))
     if not devs:

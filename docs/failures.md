@@ -81,3 +81,84 @@ step.
 - **RDY thresholds at ss_cold next to the 1 GOhm leak, hysteresis collapsing.** Cause: a cascoded
   detection copy of another L drifting 16 to 26 in ratio over corners. Fix: an uncascoded 12-finger
   copy of the unit, an 11-segment pull-up with 4 bypassed.
+
+## CMRR under mismatch and with electrode offset
+
+**CMRR 53.8 dB at ss_cold, vcm 0.3 V (locked row `cmrr_50hz`, at least 66 dB), 58.1 dB at tt,
+56.9 dB at ff_hot; with +/-30 mV of electrode offset (the project's row `cmrr_50hz_offset`) 50.5 dB;
+and 8 of 120 cmrr runs without an operating point** (`signoff run`, 20 samples a corner, before the
+fixes below). Cause, read from the operating points of the worst sample at vcm 0.28, 0.30 and 0.32 V:
+DDCC1's pull-up copies MXP/MZP sat at Vsd 17 mV, deep in triode (their cascode gate VCPZ from the L=8
+diode MPZ leaves them ~35 mV at best), so the Z1 copy moved 2.7 nA per 20 mV of common mode while
+X1 followed the input (DDCC2's moved 0.2 nA); with offset the sinking DDCC's pull-down copies MXN/MZN
+sat at Vds ~63 mV as well, and the L=2 pull-up cascodes saw drains ~0.6 V apart (DIBL).
+
+**A second DC state: VMID at 1.21-1.30 V instead of 0.81 V (ss_cold), OUT at the rail.** Found by
+reading the operating points of runs whose CMRR came out at 29-39 dB. DDCC3's pull-up was fully on
+(GP at 0.02 V) and sourced ~4 uA into VMID through R4 and R3; DDCC4's pull-down was fully on too but
+could sink no more than its cascode allowed with its gate at VCNZ (~0.5 V); the servo OTA's inputs at
+1.3 V were beyond its input range, and FB sat at 0.06 V, which held DDCC3 saturated. Start-up with
+SHORT avoids this state, but a DC solver finds it, and so could a large disturbance. Fix: DDCC4 (the
+VMID follower) has no Z to match, so its X devices drive VMID directly with no cascode: its sink is
+then its full pull-down. The cmrr bench also fails a run whose operating point has VMID more than
+50 mV from VDD/2.
+
+Attempts, each in `cells/ddcc.sch` (DDCC1-3) and run with `signoff sim ... cmrr --corner ss_cold
+--samples 20 --at vcm=0.3` (worst of the 20 samples):
+1. VCNZ source MB3 W 0.42 -> 1 with MNZ L 8 -> 16 (VCNZ +0.14 V), MPZ L 8 -> 16 (VCPZ -0.09 V),
+   MXPC/MZPC L=2 W=8 -> L=4 W=16. Without mismatch the differential change for -20 mV of common mode
+   fell from 28.7 to 1.2 uV (tt) and from 64.2 to 0.15 uV (ss_cold); with mismatch the operating point
+   failed in 9 of 20 samples, and once the benches tried Newton first (below) 10 of 20 failed and
+   three more landed in the latched state above (29-39 dB).
+2. As 1 with MPZ L=12: 5 of 20 samples without an operating point (Newton skipped).
+3. As 1 with MPZ left at L=8 (Newton first): 1 of 20 without an operating point; CMRR 63.9 dB, with
+   offset 64.4 dB.
+4. As 3, with DDCC4's X cascodes removed (the latch fix): every sample converges in the working
+   state; CMRR 63.9 dB, with offset 64.1 dB. Kept.
+5. As 4 with MPZ L=16: 1 of 20 without an operating point; CMRR 64.4 dB, with offset 62.2 dB.
+Kept: attempt 4. Both rows stay open at ss_cold with these figures (the whole run's are in the
+README). What is left: in the worst sample DDCC1's MXP still sits at ~17 mV, because VCPZ is shared
+by the X and Z cascodes and set by one diode at a fixed current, while the pull-up's current moves
+with the class-AB quiescent point under mismatch. A next try is a VCPZ that tracks the pull-up's
+own current (a replica of MXP with its cascode, in the way VABP's stack replicates MABP), so the
+copies keep ~0.1 V at every quiescent point.
+
+**ngspice's transient operating point gave figures that were not an operating point.** Symptom:
+with `optran 0 0 0 100n 10u 0` (or 2u, 100u) the failing samples of attempt 1 "converged", and the Z1
+current read 0.06, 3.2, -2.6 or -1.5 nA depending on the transient's length, where the true value is
+~900 nA with 30 mV of offset. Cause: the transient op reports the state at the end of its transient;
+the servo's integrator and the bias loops are far from settled after microseconds. Fix: none taken;
+the benches keep transient op off (a zero step) and a run whose operating point fails, fails.
+
+**Operating points lost with Newton skipped.** Symptom: a mismatch sample's first operating point
+failed in dynamic gmin stepping and in source stepping, while plain Newton from the initial guess
+converged at once. Cause: the benches' `optran 1 1 1 0 10u 0` set noopiter, which goes straight to
+gmin stepping. Fix: `optran 0 1 1 0 10u 0` in every bench: Newton first, then gmin stepping, then
+source stepping, never a transient.
+
+## Measurement code
+
+**The noise bench listed only resistors among its largest contributors.** Cause: ngspice 45 names a
+BSIM4 device's input-referred total `inoise_total.m.NAME` (with `.1overf`, `.id` sub-generators),
+and the ranking read only the resistors' `inoise_total_NAME` layout, which the first test case had
+assumed for every device. Fix: both layouts read, and a test case in ngspice 45's MOS layout
+(`tests/cases/noise_totals_ngspice45.txt`). The noise figure itself (integrated from the spectrum)
+was not affected.
+
+## Settling from enable (locked row `settle`), open
+
+**After EN rises with +30 mV of electrode offset, OUT stays at the rail (1.73 V) for ~340 ms and is
+still 1.24 V (mean) at the end of the 350 ms record (limit: within 20 mV of VDD/2 by 300 ms),
+tt.** Cause, read from a 6 ms run with the servo's branch currents saved: SHORT turns the OTA's
+normal tail off, so while the bias starts its mirror diodes (MPD 8000 um2, MNS1/MNR1 4000 um2, tens
+of pF) sit at zero current; when SHORT falls the 425 pA tail must first charge them, and the
+output branches, 1/4 copies, deliver 0.2-5 pA instead of ~100 pA for the first milliseconds
+(FB moves ~0.5 mV/ms where ~180 mV are needed). With FAST tied low (no settle logic yet) nothing
+speeds this up. Attempt: the normal tail kept on through SHORT (ENN = not FAST); the transient then
+stalled just after EN rose (3 ms of record not done in 500 s), so it was not kept. Next: FAST from
+the settle logic as planned (x16 tail and output current), and a tail that stays on through SHORT
+once the transient's stall is understood.
+
+**The sign-off run takes ~44 min on 8 cores, over its 30 min aim.** Cause: the settle run is one
+ngspice thread for a 350 ms record (~410 000 time points while the output is railed) and sets the
+critical path; cmrr's 120 runs take ~15 min. Not fixed yet.

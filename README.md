@@ -1,0 +1,97 @@
+# SUBCIA
+
+SUBCIA is a current-mode biopotential instrumentation amplifier for wearable ECG and EMG, in SKY130
+at 1.62-1.98 V and 0-70 C, untrimmed. Its signal path is made of differential difference current
+conveyors (DDCCs) only: a pre-amplifier of two DDCCs with a gain of 6, a second stage of one DDCC
+with a gain of 16.7, and a fourth DDCC that buffers the half-supply reference VMID. An integrator
+servo removes the electrode offset by driving the second stage's negative Y2 port, so no capacitor
+sits in the signal path and common-mode rejection rests on the DDCCs' input pairs, never on resistor
+matching. Gain 40 dB, band 5-50 Hz to above 10 kHz, supply current under 20 uA.
+
+This is the first whole circuit: every analog block as transistors on the schematic (xschem leaf
+cells, hand-written SPICE above them), measured at three corners. The settle logic, the
+pre-amplifier's layout, the real-number model and the datasheet are not built yet
+(`signoff/pending`).
+
+## Block diagram
+
+```
+            10k   +-----------------------+  VOP  +---------------------------+
+ elec+ --/\/\--INP| DDCC1 Y1=INP Y2=INN   |--R1a--+ VMID          FB          |
+                  |       Y3=INP   X1 o---+--R2--+|    +---------+  |           |
+ elec- --/\/\--INN| DDCC2 Y1=INN Y2=INP   |  X2 o |    | DDCC3   |<-+ Y2        |     OUT
+                  |       Y3=INN          |--R1b--+ VOM| Y1=VOP  |              +--+--> 10 pF
+                  +-----------------------+  VOM  |    | Y3=VMID | Z3 o--R3b--TAP--R3a--VMID
+                        pre-amplifier             |    |   X3 o--+--R4--VMID     |
+                                                  |    +---------+  |            |
+                                    CS: VOM --||-- FB   servo OTA: gm (TAP - VMID) -> FB
+ IREF 50 nA -> bias (cascode mirrors) -> IB to each DDCC and the servo; RDY when IREF is there
+ divider VDD/2 (res_high_po) -> DDCC4 as follower -> VMID
+ SHORT = BYP or not RDY or not EN (shortlogic, no clock) shorts CS and stops the OTA
+ FAST (servo x16) is tied low until the settle logic exists; the CLK pin reads nothing yet
+```
+
+Ideal DDCC: V_X = V_Y1 - V_Y2 + V_Y3, and Z copies the current out of X.
+OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of the servo.
+
+## Results
+
+Every figure below is from the schematic (ngspice 45, SKY130 kit, every analog block as
+transistors), from the whole sign-off run `signoff run signoff/subcia.toml` with this commit's
+design: three corners (tt 1.8 V 25 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed
+mismatch samples on cmrr and outdc. "Worst" is over every corner, sample and common-mode level that
+the row names. Not met rows stand in `signoff/pending`.
+
+| row | limit | figure (worst; corner) | run | stands |
+|---|---|---|---|---|
+| gain_1k | 40 +/- 1 dB | 39.77 dB ff_hot; 39.85 tt; 39.87 ss_cold | `ac` | met |
+| bw_upper | >= 10 kHz | 16.5 kHz ss_cold; 18.2 kHz tt; 20.2 kHz ff_hot | `ac` | met |
+| hp_corner | 5-50 Hz | 11.8-12.2 Hz | `ac` | met |
+| cmrr_50hz | >= 66 dB | 59.6 dB ff_hot vcm 0.3 V; 63.9 dB ss_cold; 66.1 dB tt (6 of 120 runs without an operating point) | `cmrr` | not met |
+| cmrr_50hz_stretch | >= 80 dB | as above | `cmrr` | not met (stretch) |
+| cmrr_50hz_offset (project's own) | >= 66 dB | 55.6 dB ff_hot vcm 0.3 V; 64.1 dB ss_cold; 63.4 dB tt | `cmrr` | not met |
+| out_dc | <= 20 mV | 8.9 mV ff_hot (+/-30 mV offset) | `outdc` | met |
+| noise | <= 20 uVrms | 9.99 uVrms tt; 9.51 ss_cold | `noise` | met |
+| noise_stretch | <= 10 uVrms | 9.99 uVrms tt | `noise` | met (stretch) |
+| idd | <= 20 uA | 14.1 uA tt | `idd` | met |
+| servo_pm | >= 60 deg | 66.1 deg ff_hot; 67.4 tt; 69.7 ss_cold | `servo_pm` | met |
+| xloop_pm | >= 45 deg | 75.9 deg (DDCC1, ff_hot); DDCC1-4 75.9-98.7 | `xloop_pm` | met |
+| startup | <= 1 ms | 474 us ss_cold; 298 tt; 137 ff_hot | `startup` | met |
+| func_gain | 40 +/- 1 dB | 39.69-39.80 dB, vcm 0.3 and 0.7 V | `func` | met |
+| func_thd | <= 1 % | 0.34 % ff_hot vcm 0.7 V; 0.19 % tt | `func` | met |
+| settle | <= 300 ms | not reached: output mean 1.24 V at 350 ms, tt | `settle` | not met |
+| model_*, logic_*, flow_* | | the model and the settle logic are not built | | pending |
+
+Design-review runs (R1-R9) and their figures: `docs/design-review.md`. Design failures met so far,
+with what was tried: `docs/failures.md`.
+
+## Set-up and the two commands
+
+The machine needs the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice (45),
+python3 with numpy, GNU make, patch and rsync, and `signoff`, the project's sign-off command
+(`signoff help`). `signoff` judges every row; only a run whose last line is `SIGNOFF PASS` is
+signed off (`SIGNOFF OPEN` means that all that failed stands in `signoff/pending`).
+
+    make typical    # the main job: the whole amplifier at tt, every bench once (nominal sample)
+    make test       # netlists, the measurement code's tests, and the servo loop on the transistors
+
+`.ci/run` installs the packages, builds everything from source, runs `make test`, then
+`signoff run signoff/subcia.toml` whole. Other targets: `make bypass` and `make iref-absent`
+(design-review runs, figures in `docs/design-review.md`).
+
+## Files
+
+| path | what |
+|---|---|
+| `cells/*.sch` | leaf cells (xschem): `ddcc` (DDCC1-3), `ddcc4` (VMID follower), `servo`, `bias`, `refdiv`, `shortlogic` |
+| `netlist/preamp.spice`, `netlist/subcia.spice`, `netlist/runit.spice` | the levels above, hand-written SPICE |
+| `benches/*.sp` | one ngspice deck per row group; `benches/inc/frame.spice` holds the electrodes, leads, load and reference |
+| `benches/post/` | measurement code (figures from what a deck wrote), tested by `tests/test_meas.py` |
+| `benches/blocks/` | block benches of the leaf cells |
+| `signoff/subcia.limits.toml` | the specification's limits (locked copy); `signoff/subcia.toml` the implementation's configuration |
+| `signoff/pending` | every row not met and every part not built, with its reason |
+| `tests/faults/` | planted faults (deliberate test bugs applied to a copy by the sign-off) |
+| `docs/failures.md` | each design failure met: symptom, cause, fix |
+| `docs/design-review.md` | the design review's findings R1-R9 with the run and figure that show each |
+| `docs/ctrl.md` | the settle logic, planned; the rule for CLK |
+| `doc/design_review.rst` | cases from a second review of the plan, with what was run |
