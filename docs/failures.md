@@ -159,6 +159,6 @@ stalled just after EN rose (3 ms of record not done in 500 s), so it was not kep
 the settle logic as planned (x16 tail and output current), and a tail that stays on through SHORT
 once the transient's stall is understood.
 
-**The sign-off run takes ~44 min on 8 cores, over its 30 min aim.** Cause: the settle run is one
-ngspice thread for a 350 ms record (~410 000 time points while the output is railed) and sets the
-critical path; cmrr's 120 runs take ~15 min. Not fixed yet.
+**`.ci/run` takes 36 min on 8 cores (the spec check 32 min), over its 30 min aim.** Cause: the
+settle run is one ngspice thread for a 350 ms record (~410 000 time points while the output is
+railed) and sets the critical path; cmrr's 120 runs take most of the rest. Not fixed yet.
