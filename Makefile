@@ -1,9 +1,10 @@
 # SUBCIA build. Leaf cells are xschem schematics netlisted here; levels above are hand-written SPICE.
 # Every target builds from source into build/ (never committed).
 #
+#   make setup     installs what is missing on a fresh machine (both commands below run it first)
 #   make typical   the main job: the whole amplifier on the schematic at tt, every bench once
 #   make test      netlists, the measurement code's tests, and one short whole-circuit bench
-#   make bypass, make iref-absent, make crossings   design-review and corner-crossing runs
+#   make bypass, make iref-absent   design-review runs (R7, R6)
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -14,7 +15,7 @@ CONFIG   := signoff/subcia.toml
 SIM      := signoff sim $(CONFIG)
 TT_BENCHES := ac outdc noise idd servo_pm xloop_pm startup cmrr func settle
 
-.PHONY: all netlist test unit typical bypass iref-absent crossings clean
+.PHONY: all setup netlist test unit typical bypass iref-absent clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -28,7 +29,11 @@ build/cells/%.spice: cells/%.sch
 
 # The measurement code's own tests, then the servo loop at tt on the transistors (a short bench
 # that exercises every cell and the top level).
-test: netlist unit
+# Packages and tools on a fresh machine (.ci/setup): installs what is missing, fails on a missing tool.
+setup:
+	.ci/setup
+
+test: setup netlist unit
 	$(SIM) servo_pm --corner tt --schematic | tee build/test_servo_pm.log
 	@grep -q 'pm_deg=' build/test_servo_pm.log
 
@@ -36,7 +41,7 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # The whole amplifier at typical, every bench once (mismatch rows at their nominal sample only).
-typical: netlist
+typical: setup netlist
 	@mkdir -p build/typical
 	@set -e; for b in $(TT_BENCHES); do \
 	  echo "== $$b"; $(SIM) $$b --corner tt --samples 0 --at vcm=0.5 2>&1 | tee build/typical/$$b.log; \

@@ -75,6 +75,9 @@ signed off (`SIGNOFF OPEN` means that all that failed stands in `signoff/pending
     make typical    # the main job: the whole amplifier at tt, every bench once (nominal sample)
     make test       # netlists, the measurement code's tests, and the servo loop on the transistors
 
+Both first run `.ci/setup` (`make setup`), which installs the missing Debian and Python packages
+and fails on a missing tool or kit.
+
 `.ci/run` installs the packages, builds everything from source, runs `make test`, then
 `signoff run signoff/subcia.toml` whole. Other targets: `make bypass` and `make iref-absent`
 (design-review runs, figures in `docs/design-review.md`).
