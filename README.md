@@ -6,7 +6,8 @@ conveyors (DDCCs) only: a pre-amplifier of two DDCCs with a gain of 6, a second 
 with a gain of 16.7, and a fourth DDCC that buffers the half-supply reference VMID. An integrator
 servo removes the electrode offset by driving the second stage's negative Y2 port, so no capacitor
 sits in the signal path and common-mode rejection rests on the DDCCs' input pairs, never on resistor
-matching. Gain 40 dB, band 5-50 Hz to above 10 kHz, supply current under 20 uA.
+matching. Specified: gain 40 dB, a high-pass corner of 5-50 Hz, an upper corner above 10 kHz, supply
+current under 20 uA.
 
 This is the first whole circuit: every analog block as transistors on the schematic (xschem leaf
 cells, hand-written SPICE above them), measured at three corners. The settle logic, the
