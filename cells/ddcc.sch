@@ -85,13 +85,13 @@ C {lab_pin.sym} 2520 220 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 250 0 0 {name=l46 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2520 280 0 0 {name=l47 sig_type=std_logic lab=VCNZ}
 C {lab_pin.sym} 2520 250 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {VCNZ branch source: W=1 (~60 nA) with MNZ's L=16 lifts VCNZ ~0.1 V} 2540 290 0 0 0.2 0.2 {}
+T {VCNZ branch source: W=1 (71 nA at tt) with MNZ's L=16 lifts VCNZ to ~0.6 V} 2540 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MNZ L=16 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l49 sig_type=std_logic lab=VCNZ}
 C {lab_pin.sym} -20 500 0 0 {name=l50 sig_type=std_logic lab=VCNZ}
 C {lab_pin.sym} 20 530 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {VCNZ diode: MXN/MZN Vds ~0.15 V at 1.1 uA (~6 UT, saturated); the cascode keeps ~0.1 V with X at 0.25 V} 40 540 0 0 0.2 0.2 {}
+T {VCNZ diode: MXN/MZN Vds 0.19 V quiescent at tt, ~0.15 V sinking 1.1 uA (saturated, ~6 UT)} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MNCP L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 0 {name=l53 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 480 500 0 0 {name=l54 sig_type=std_logic lab=VBN}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1520 720 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 750 0 0 {name=l86 sig_type=std_logic lab=VCPZ}
 C {lab_pin.sym} 1520 780 0 0 {name=l87 sig_type=std_logic lab=VCPZ}
 C {lab_pin.sym} 1520 750 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {VCPZ diode: sets MXP/MZP Vsd, 35-100 mV (L=12 and 16 tried: no better CMRR under mismatch, and operating points lost)} 1540 790 0 0 0.2 0.2 {}
+T {VCPZ diode: sets MXP/MZP Vsd, 94 mV quiescent at tt but down to 17 mV in the worst ss_cold mismatch sample (L=12 and 16 tried: no better CMRR, operating points lost)} 1540 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=MNAB L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 720 0 0 {name=l89 sig_type=std_logic lab=VABP}
 C {lab_pin.sym} 1980 750 0 0 {name=l90 sig_type=std_logic lab=VBN}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 520 1720 0 0 {name=l173 sig_type=std_logic lab=XP1}
 C {lab_pin.sym} 480 1750 0 0 {name=l174 sig_type=std_logic lab=VCPZ}
 C {lab_pin.sym} 520 1780 0 0 {name=l175 sig_type=std_logic lab=X}
 C {lab_pin.sym} 520 1750 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {X pull-up cascode (VCPZ, shared with Z): equal Vds for X and Z devices (R1); L=4 against DIBL, X and Z drains ~0.6 V apart} 540 1790 0 0 0.2 0.2 {}
+T {X pull-up cascode (VCPZ, shared with Z): equal Vds for X and Z devices (R1); L=4 against DIBL, X and Z drains ~0.6 V apart; W=16 keeps W/L 4, so Vsg and XP1 stay where they were} 540 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1750 0 0 {name=MXN L=5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1720 0 0 {name=l177 sig_type=std_logic lab=XN1}
 C {lab_pin.sym} 980 1750 0 0 {name=l178 sig_type=std_logic lab=GN}

@@ -162,3 +162,16 @@ once the transient's stall is understood.
 **`.ci/run` takes 36 min on 8 cores (the spec check 32 min), over its 30 min aim.** Cause: the
 settle run is one ngspice thread for a 350 ms record (~410 000 time points while the output is
 railed) and sets the critical path; cmrr's 120 runs take most of the rest. Not fixed yet.
+
+## Bias absent, planted fault
+
+**With IREF absent the supply current is 15.2 uA at tt and 24.3 uA at ff_hot (29.4 uA peak), as
+much as in operation** (`make iref-absent`; RDY stays 0 and SHORT 1 as planned). Cause, read from
+the ff_hot run at 1 ms: with no IB every DDCC's VABP falls, its floating class-AB source ties GP to
+GN at ~0.27 V, the pull-ups conduct fully and DDCC4 sinks their current from VMID. Not fixed: a
+switch holding the class-AB gates off while the cell's bias is absent is the next step (pending).
+
+**The planted fault (servo sense inputs swapped) was not caught when aimed at servo_pm.** Cause: with
+the wrong sign the servo rails and its loop gain is ~1e-7, so the bench gives no figure, and a run
+with no figure is not a catch. Fix: the fault aims at func_gain, which it moves to -86 to -101 dB
+in all six runs (aimed at out_dc, one of 60 runs found no operating point).
