@@ -47,7 +47,7 @@ typical: setup netlist
 	  echo "== $$b"; $(SIM) $$b --corner tt --samples 0 --at vcm=0.5 2>&1 | tee build/typical/$$b.log; \
 	done
 
-# Design review R7 and R6 at typical (not rows: their figures go in docs/design-review.md).
+# Design review R7 and R6 at typical (not rows: their figures go in doc/design_review.rst).
 bypass: netlist
 	$(SIM) bypass --corner tt | tee build/bypass.log
 

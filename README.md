@@ -39,7 +39,7 @@ OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of t
 
 Every figure below is from the schematic (ngspice 45, SKY130 kit, every analog block as
 transistors), from the whole sign-off run `signoff run signoff/subcia.toml` with this commit's
-design: three corners (tt 1.8 V 25 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed
+design: three corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed
 mismatch samples on cmrr and outdc. "Worst" is over every corner, sample and common-mode level that
 the row names. Not met rows stand in `signoff/pending`.
 
@@ -63,8 +63,8 @@ the row names. Not met rows stand in `signoff/pending`.
 | settle | <= 300 ms | not reached: output mean 1.24 V at 350 ms, tt | `settle` | not met |
 | model_*, logic_*, flow_* | | the model and the settle logic are not built | | pending |
 
-Design-review runs (R1-R9) and their figures: `docs/design-review.md`. Design failures met so far,
-with what was tried: `docs/failures.md`.
+Design-review runs (R1-R9) and their figures: `doc/design_review.rst`. Design failures met so far,
+with what was tried: `doc/failures.md`.
 
 ## Set-up and the two commands
 
@@ -81,7 +81,7 @@ and fails on a missing tool or kit.
 
 `.ci/run` installs the packages, builds everything from source, runs `make test`, then
 `signoff run signoff/subcia.toml` whole. Other targets: `make bypass` and `make iref-absent`
-(design-review runs, figures in `docs/design-review.md`).
+(design-review runs, figures in `doc/design_review.rst`).
 
 ## Files
 
@@ -95,7 +95,7 @@ and fails on a missing tool or kit.
 | `signoff/subcia.limits.toml` | the specification's limits (locked copy); `signoff/subcia.toml` the implementation's configuration |
 | `signoff/pending` | every row not met and every part not built, with its reason |
 | `tests/faults/` | planted faults (deliberate test bugs applied to a copy by the sign-off) |
-| `docs/failures.md` | each design failure met: symptom, cause, fix |
-| `docs/design-review.md` | the design review's findings R1-R9 with the run and figure that show each |
-| `docs/ctrl.md` | the settle logic, planned; the rule for CLK |
+| `doc/failures.md` | each design failure met: symptom, cause, fix |
+| `doc/design_review.rst` | the design review's findings R1-R9 with the run and figure that show each |
+| `doc/ctrl.md` | the settle logic, planned; the rule for CLK |
 | `doc/design_review.rst` | cases from a second review of the plan, with what was run |

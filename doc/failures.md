@@ -145,19 +145,26 @@ assumed for every device. Fix: both layouts read, and a test case in ngspice 45'
 (`tests/cases/noise_totals_ngspice45.txt`). The noise figure itself (integrated from the spectrum)
 was not affected.
 
-## Settling from enable (locked row `settle`), open
+## Settling from enable (locked row `settle`)
 
 **After EN rises with +30 mV of electrode offset, OUT stays at the rail (1.73 V) for ~340 ms and is
 still 1.24 V (mean) at the end of the 350 ms record (limit: within 20 mV of VDD/2 by 300 ms),
-tt.** Cause, read from a 6 ms run with the servo's branch currents saved: SHORT turns the OTA's
-normal tail off, so while the bias starts its mirror diodes (MPD 8000 um2, MNS1/MNR1 4000 um2, tens
-of pF) sit at zero current; when SHORT falls the 425 pA tail must first charge them, and the
-output branches, 1/4 copies, deliver 0.2-5 pA instead of ~100 pA for the first milliseconds
-(FB moves ~0.5 mV/ms where ~180 mV are needed). With FAST tied low (no settle logic yet) nothing
-speeds this up. Attempt: the normal tail kept on through SHORT (ENN = not FAST); the transient then
-stalled just after EN rose (3 ms of record not done in 500 s), so it was not kept. Next: FAST from
-the settle logic as planned (x16 tail and output current), and a tail that stays on through SHORT
-once the transient's stall is understood.
+tt.** First reading, from a 6 ms run with the servo's branch currents saved: SHORT turns the OTA's
+normal tail off, so its mirror diodes sit at zero current when SHORT falls and must be charged by the
+425 pA tail. Attempt on that reading: the normal tail kept on through SHORT (ENN = not FAST); the
+transient then stalled just after EN rose (3 ms of record not done in 500 s), so it was not kept.
+Cause, read from a 60 ms run with the OTA's internal nodes saved (`signoff sim`, tt): the input
+pair's n-well was tied to the tail node T. Before EN every unbiased node floats near VDD (VMID,
+TAP at 1.79 V) and T sits at 0.18 V; when EN rises VMID falls to 0.9 V, and the pair's gate-to-body
+capacitance (2 x 4000 um2 in accumulation, ~60 pF) drags the floating well, and T with it, to
+-0.6 V. The 417 pA tail then needs ~300 ms to lift ~60 pF back to the pair's working point
+(T rose 7 mV/ms), while FB did not move. Fix: the pair's n-well on VDD (its gm in weak inversion is
+kappa I/UT either way). T then sits at 1.52 V 0.5 ms after EN; FB starts to slew ~18 ms after EN,
+once the PMOS mirror's gate (PD) has come down, at ~4.6 mV/ms, and `settle` reads 129 ms at tt
+(`signoff sim signoff/subcia.toml settle --corner tt`, FAST still tied low). What remains slow:
+SHORT falls ~0.1 ms after EN, before VOM has settled, so CS starts ~0.23 V away from where it was
+shorted and the servo slews ~0.4 V rather than 0.18 V; FAST from the settle logic is the planned
+cure.
 
 **`.ci/run` takes 36 min on 8 cores (the spec check 32 min), over its 30 min aim.** Cause: the
 settle run is one ngspice thread for a 350 ms record (~410 000 time points while the output is
