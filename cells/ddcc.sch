@@ -49,12 +49,12 @@ fold sinks} 1410 235 0 0 0.2 0.2 {}
 T {VCT diode: long L, sets tail
 Vsd ~0.2 V} 1670 -235 0 0 0.2 0.2 {}
 T {VCT sink (top of two L=20 in
-series: ~1/4 of MNB)} 1670 70 0 0 0.2 0.2 {}
+series: ~1/2 of MNB, 30 nA at tt)} 1670 70 0 0 0.2 0.2 {}
 T {VCT sink (bottom)} 1670 235 0 0 0.2 0.2 {}
 T {VCP diode: long L, sets
 fold-mirror Vsd ~0.2 V} 1930 -235 0 0 0.2 0.2 {}
 T {VCP sink (top of two L=20 in
-series: ~1/4 of MNB)} 1930 70 0 0 0.2 0.2 {}
+series: ~1/2 of MNB, 30 nA at tt)} 1930 70 0 0 0.2 0.2 {}
 T {VCP sink (bottom)} 1930 235 0 0 0.2 0.2 {}
 T {VCPZ diode: sets MXP/MZP Vsd,
 94 mV quiescent at tt but down
@@ -63,7 +63,7 @@ mismatch sample (L=12 and 16
 tried: no better CMRR,
 operating points lost)} 2190 -235 0 0 0.2 0.2 {}
 T {VCPZ sink (top of two L=20 in
-series: ~1/4 of MNB)} 2190 70 0 0 0.2 0.2 {}
+series: ~1/2 of MNB, 30 nA at tt)} 2190 70 0 0 0.2 0.2 {}
 T {VCPZ sink (bottom)} 2190 235 0 0 0.2 0.2 {}
 T {replica of MXP at 1/1.0
 density} 2450 -280 0 0 0.2 0.2 {}

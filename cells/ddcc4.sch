@@ -42,12 +42,12 @@ fold sinks} 1150 235 0 0 0.2 0.2 {}
 T {VCT diode: long L, sets tail
 Vsd ~0.2 V} 1410 -235 0 0 0.2 0.2 {}
 T {VCT sink (top of two L=20 in
-series: ~1/4 of MNB)} 1410 70 0 0 0.2 0.2 {}
+series: ~1/2 of MNB, 30 nA at tt)} 1410 70 0 0 0.2 0.2 {}
 T {VCT sink (bottom)} 1410 235 0 0 0.2 0.2 {}
 T {VCP diode: long L, sets
 fold-mirror Vsd ~0.2 V} 1670 -235 0 0 0.2 0.2 {}
 T {VCP sink (top of two L=20 in
-series: ~1/4 of MNB)} 1670 70 0 0 0.2 0.2 {}
+series: ~1/2 of MNB, 30 nA at tt)} 1670 70 0 0 0.2 0.2 {}
 T {VCP sink (bottom)} 1670 235 0 0 0.2 0.2 {}
 T {replica of MXP at 1/1.0
 density} 1930 -280 0 0 0.2 0.2 {}

@@ -44,7 +44,8 @@ at tt, < 0.1 % of the half at every corner} 1380 80 0 0 0.2 0.2 {}
 N 1250 130 1250 160 {}
 N 1230 190 1190 190 {}
 T {RU1: upper segment 1 of 8: W=0.35 L=250, ~250 kOhm (325
-Ohm/sq, ~770 sq); equal segments above and below} 1380 170 0 0 0.2 0.2 {}
+Ohm/sq, 714 drawn squares, ~770 with the model's narrower
+effective W); equal segments above and below} 1380 170 0 0 0.2 0.2 {}
 N 1250 220 1250 240 {}
 N 1230 270 1190 270 {}
 T {RU2: upper segment 2 of 8} 1380 260 0 0 0.2 0.2 {}

@@ -166,6 +166,16 @@ SHORT falls ~0.1 ms after EN, before VOM has settled, so CS starts ~0.23 V away 
 shorted and the servo slews ~0.4 V rather than 0.18 V; FAST from the settle logic is the planned
 cure.
 
+**With the pair's well on VDD, DDCC4's X-loop margin fell from 77.9 to 50.3 deg at ff_hot (55.9 at
+tt) and DDCC3's from 85.8 to 72.0** (`xloop_pm`, whole `signoff run`; limit 45). Cause: each pair
+gate's gate-to-body capacitance (~8 pF in weak inversion), which the well on T had bootstrapped, now
+went to AC ground on REF = VMID, DDCC4's X, and on SENSE = TAP, which R3a ties to VMID. Trials at
+ff_hot: 200 kOhm in series with REF alone, 62.3 deg; 500 kOhm or 1 MOhm on REF alone, 65.1 and
+65.0 deg (TAP's capacitance left); 500 kOhm on both inputs, 78.2 deg. Fix: RSA/RSB and RRA/RRB,
+2 x 250 kOhm res_high_po in series with each OTA input inside the servo cell (no DC current; their
+90 nV/rtHz is far below the OTA's own noise): DDCC4 78.4 deg, DDCC3 83.4 deg at ff_hot (`signoff
+sim ... xloop_pm`).
+
 **`.ci/run` takes 36 min on 8 cores (the spec check 32 min), over its 30 min aim.** Cause: the
 settle run is one ngspice thread for a 350 ms record (~410 000 time points while the output is
 railed) and sets the critical path; cmrr's 120 runs take most of the rest. Not fixed yet.
