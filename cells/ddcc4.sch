@@ -104,9 +104,14 @@ T {nulling resistor ~0.4 MOhm,
 above 1/gm of the output
 devices: moves the Miller zero
 into the left half-plane} 4660 40 0 0 0.2 0.2 {}
-T {Cc ~1.3 pF: gm of the pairs
-over Cc puts the loop's
-crossing near 0.3-0.7 MHz} 4660 135 0 0 0.2 0.2 {}
+T {Cc 35 x 35 um, ~2.5 pF (DDCC1-3:
+25 x 25): VMID also carries the servo
+pair's gate-to-body capacitance (well
+on VDD), ~8 pF on REF and ~8 pF on TAP
+behind R3a; 2.5 pF puts the crossing
+near 130 kHz, 70 deg at ff_hot (25 x 25:
+50 deg); 45 x 45 slows VMID enough to
+cost DDCC3's loop (59 deg)} 4660 135 0 0 0.2 0.2 {}
 T {Miller compensation, X to each class-AB gate through a nulling
 resistor: pole splitting that holds with X unloaded (the
 pre-amplifier's common mode puts no current in R2), so the loop does
@@ -420,8 +425,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 3920 0 0 0 {name=MABN L=1 W=2 nf=1 mult=1 mod
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4940 -320 0 0 {name=MXP L=2.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4940 320 0 0 {name=MXN L=5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4240 0 0 0 {name=CGG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 150 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 -150 2 1 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 150 0 0 {name=CCN model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4560 -150 2 1 {name=CCP model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 4560 60 0 0 {name=RZN W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 4560 -60 2 1 {name=RZP W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -320 0 0 {name=MST L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

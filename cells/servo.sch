@@ -152,8 +152,10 @@ N 2270 260 2270 300 {}
 N 1820 300 2270 300 {}
 N 2270 300 2720 300 {}
 N 1820 300 1820 350 {}
+N 1760 380 1780 380 {}
 N 1820 380 1910 380 {}
 N 2720 300 2720 350 {}
+N 2760 380 2780 380 {}
 N 2630 380 2720 380 {}
 N 1820 410 1820 600 {}
 N 1820 600 1820 760 {}
@@ -392,8 +394,8 @@ T {servo: subthreshold OTA integrator. PMOS pair on tail T drives NMOS mirrors N
 FB integrates on CS (FB to CB); SHORT closes MSW across CS and turns both tails off; FAST swaps the normal tail for the 16x tail.} -300 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -120 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -120 920 0 1 {name=p2 lab=VSS}
-C {iopin.sym} 1480 380 0 1 {name=p3 lab=SENSE}
-C {iopin.sym} 3060 380 0 0 {name=p4 lab=REF}
+C {iopin.sym} 1760 380 0 1 {name=p3 lab=SENSE}
+C {iopin.sym} 2780 380 0 0 {name=p4 lab=REF}
 C {iopin.sym} 5420 540 0 0 {name=p5 lab=FB}
 C {iopin.sym} 5420 700 0 0 {name=p6 lab=CB}
 C {iopin.sym} -20 150 0 1 {name=p7 lab=IB}
@@ -577,34 +579,3 @@ T {pull-up 2x the pull-down's W; L=0.5
 for low leakage} 4110 1182 0 0 0.2 0.2 {}
 T {EFB for the FAST tail pass gate} 4110 1462 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4160 1390 0 1 {name=l68 sig_type=std_logic lab=EFB}
-N 1480 380 1530 380 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 380 1 0 {name=RSA W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-N 1560 360 1560 320 {}
-C {lab_pin.sym} 1560 320 1 0 {name=l901 sig_type=std_logic lab=VSS}
-N 1590 380 1650 380 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 380 1 0 {name=RSB W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-N 1680 360 1680 320 {}
-C {lab_pin.sym} 1680 320 1 0 {name=l902 sig_type=std_logic lab=VSS}
-N 1710 380 1780 380 {}
-C {lab_wire.sym} 1750 380 0 0 {name=l903 sig_type=std_logic lab=SENSEI}
-T {RSA, RSB: 2 x 250 kOhm (as refdiv's
-segments) between SENSE and the gate:
-with the well on VDD the gate carries
-~8 pF to AC ground, which would load
-TAP and, through R3a, VMID; 500 kOhm
-keeps it out of the X loops (DDCC3, DDCC4
-margins as with the well on T); no DC
-current; 90 nV/rtHz, far below the
-pair's own ~1 uV/rtHz} 1440 570 0 0 0.2 0.2 {}
-N 2760 380 2830 380 {}
-C {lab_wire.sym} 2790 380 0 0 {name=l904 sig_type=std_logic lab=REFI}
-C {sky130_fd_pr/res_high_po.sym} 2860 380 1 0 {name=RRA W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-N 2860 360 2860 320 {}
-C {lab_pin.sym} 2860 320 1 0 {name=l905 sig_type=std_logic lab=VSS}
-N 2890 380 2950 380 {}
-C {sky130_fd_pr/res_high_po.sym} 2980 380 1 0 {name=RRB W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-N 2980 360 2980 320 {}
-C {lab_pin.sym} 2980 320 1 0 {name=l906 sig_type=std_logic lab=VSS}
-N 3010 380 3060 380 {}
-T {RRA, RRB: as RSA, RSB, keeping
-the REF gate's ~8 pF off VMID} 2830 570 0 0 0.2 0.2 {}

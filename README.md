@@ -92,10 +92,9 @@ and fails on a missing tool or kit.
 | `benches/*.sp` | one ngspice deck per row group; `benches/inc/frame.spice` holds the electrodes, leads, load and reference |
 | `benches/post/` | measurement code (figures from what a deck wrote), tested by `tests/test_meas.py` |
 | `benches/blocks/` | block benches of the leaf cells |
-| `signoff/subcia.limits.toml` | the specification's limits (locked copy); `signoff/subcia.toml` the implementation's configuration |
+| `signoff/subcia.limits.toml`, `signoff/preamp.limits.toml` | the specification's limits (locked copies; the second waits for the pre-amplifier's layout); `signoff/subcia.toml` the implementation's configuration |
 | `signoff/pending` | every row not met and every part not built, with its reason |
 | `tests/faults/` | planted faults (deliberate test bugs applied to a copy by the sign-off) |
 | `doc/failures.md` | each design failure met: symptom, cause, fix |
-| `doc/design_review.rst` | the design review's findings R1-R9 with the run and figure that show each |
+| `doc/design_review.rst` | the review table: the design review's findings R1-R9 and the second review's cases, each with the run and figure that show it |
 | `doc/ctrl.md` | the settle logic, planned; the rule for CLK |
-| `doc/design_review.rst` | cases from a second review of the plan, with what was run |

@@ -169,12 +169,17 @@ cure.
 **With the pair's well on VDD, DDCC4's X-loop margin fell from 77.9 to 50.3 deg at ff_hot (55.9 at
 tt) and DDCC3's from 85.8 to 72.0** (`xloop_pm`, whole `signoff run`; limit 45). Cause: each pair
 gate's gate-to-body capacitance (~8 pF in weak inversion), which the well on T had bootstrapped, now
-went to AC ground on REF = VMID, DDCC4's X, and on SENSE = TAP, which R3a ties to VMID. Trials at
-ff_hot: 200 kOhm in series with REF alone, 62.3 deg; 500 kOhm or 1 MOhm on REF alone, 65.1 and
-65.0 deg (TAP's capacitance left); 500 kOhm on both inputs, 78.2 deg. Fix: RSA/RSB and RRA/RRB,
-2 x 250 kOhm res_high_po in series with each OTA input inside the servo cell (no DC current; their
-90 nV/rtHz is far below the OTA's own noise): DDCC4 78.4 deg, DDCC3 83.4 deg at ff_hot (`signoff
-sim ... xloop_pm`).
+goes to AC ground on REF = VMID, DDCC4's X, and on SENSE = TAP, which R3a ties to VMID. Trials at
+ff_hot (`signoff sim ... xloop_pm`): 200 kOhm in series with REF alone, 62.3 deg; 500 kOhm or
+1 MOhm on REF alone, 65.1 and 65.0 deg (TAP's capacitance left); 500 kOhm on both inputs, 78.2 deg.
+That last one was built (2 x 250 kOhm res_high_po in series with each OTA input) and the whole
+`signoff run` then lost operating points: `outdc` at tt sample 8 (-30 mV) failed in Newton, gmin
+and source stepping, where every `outdc` run had converged without the resistors, and `cmrr` lost
+10 of 120 runs instead of 5; a walk from +30 mV in 2 mV steps (`dc`) failed as well at its third
+step. The resistors were taken out again. Fix kept: DDCC4's Miller capacitors CCN/CCP from
+25 x 25 to 35 x 35 um (~2.5 pF), which change no DC state: worst X-loop margin 62.8 deg (DDCC3,
+ff_hot), DDCC4 69.8 deg; 30 x 30 gave 61.3 deg (DDCC4), and 45 x 45 slowed VMID enough to take
+DDCC3 down to 59.3 deg.
 
 **`.ci/run` takes 36 min on 8 cores (the spec check 32 min), over its 30 min aim.** Cause: the
 settle run is one ngspice thread for a 350 ms record (~410 000 time points while the output is
