@@ -23,12 +23,12 @@ Findings R1-R9
    * - R1
      - X and Z devices at different Vds
      - ``cmrr`` and ``func`` at vcm 0.3 and 0.7 V; Z1 current printed (``iz1_*_na``)
-     - CMRR (no offset) worst 59.6 dB ff_hot vcm 0.3, 63.9 dB ss_cold vcm 0.3, 66.1 dB tt vcm 0.3 (limit 66); func gain 39.69-39.80 dB at both vcm; Z1 quiescent -51 to +101 nA over samples, 820-1040 nA with 30 mV of offset
+     - CMRR (no offset) worst 59.6 dB ff_hot vcm 0.3, 63.9 dB ss_cold vcm 0.3, 66.1 dB tt vcm 0.3 (limit 66); func gain 39.69-39.81 dB at both vcm; Z1 quiescent -51 to +101 nA over samples, 820-1040 nA with 30 mV of offset
      - open: X cascodes in, but the pull-up copies still reach triode under mismatch (``doc/failures.md``); rows pending
    * - R2
      - output DC budget
      - ``outdc``, +/-30 mV, every corner; OTA input error and CS voltage printed
-     - err 8.9 mV worst (limit 20), OTA input -392 to +383 uV, CS -191 to +209 mV, VMID error within +/-5.9 mV
+     - err 8.7 mV worst, ff_hot (limit 20; 120 of 120 runs), OTA input -388 to +372 uV, CS -191 to +209 mV, VMID error within +/-5.9 mV
      - met
    * - R3
      - leakage into FB at ff_hot
@@ -38,27 +38,27 @@ Findings R1-R9
    * - R4
      - X-loop phase margin measurable
      - ``xloop_pm``, broken at XS by double injection, one value a DDCC
-     - 75.9-98.7 deg over DDCC1-4 and the three corners (limit 45)
+     - 62.8-99.7 deg over DDCC1-4 and the three corners (limit 45); worst DDCC3 at ff_hot, DDCC4 69.8 deg there (its Miller capacitors 35 x 35 um for the servo pair's gate capacitance on VMID, ``doc/failures.md``)
      - met
    * - R5
      - noise budget with servo and NMOS flicker
      - ``noise`` at tt and ss_cold, largest contributors printed
-     - 9.99 uVrms tt, 9.51 ss_cold (limit 20, stretch 10); largest: DDCC1/2 fold sinks MSA/MSB 4.4 uV each, servo MNS2 3.9 uV, DDCC3 sinks 2.3 uV, leads 1.8 uV, res_high_po 1.7 uV
+     - 9.98 uVrms tt, 9.50 ss_cold (limit 20, stretch 10); largest: DDCC1/2 fold sinks MSA/MSB 4.4 uV each, servo MNS2 3.9 uV, DDCC3 sinks 2.3 uV, servo MPO 2.0 uV, leads 1.8 uV, res_high_po 1.7 uV
      - met
    * - R6
      - power-up with EN high; IREF missing
      - ``startup`` (row); ``make iref-absent``
-     - ready 298 us tt, 474 us ss_cold, 137 us ff_hot (limit 1 ms); IREF absent: RDY 0, SHORT high, supply 15.2 uA tt, 5.6 uA ss_cold, 24.3 uA ff_hot (29.4 uA peak)
+     - ready 300 us tt, 475 us ss_cold, 137 us ff_hot (limit 1 ms); IREF absent (1 ms record): RDY 0, SHORT high, supply 16.4 uA tt, 6.0 uA ss_cold, 27.6 uA ff_hot (31.6 uA peak)
      - start-up met; IREF-absent current bounded but not low (below); the Icarus reset test waits for ctrl
    * - R7
      - servo bypass with electrode offset
      - ``make bypass`` (tt)
-     - 2 mV: DC gain 39.6 dB; +/-30 mV: X3 current -3.6 to +1.6 uA, VMID current -4.7 to +2.6 uA, supply 13.1-18.3 uA; recovery after BYP falls 155.5 ms (FAST tied low)
+     - 2 mV: DC gain 39.6 dB; +/-30 mV: X3 current -3.6 to +1.6 uA, VMID current -4.7 to +2.6 uA, supply 13.1-18.3 uA; recovery after BYP falls 76.3 ms (FAST tied low; 155.5 ms before the servo pair's well moved to VDD)
      - shown; recovery with FAST waits for ctrl
    * - R8
      - one-sided gain losses, C_FB
      - ``ac`` and ``func`` at every corner; R3/R4 = 84/5 units in ``netlist/subcia.spice``
-     - ac gain 39.85 tt, 39.87 ss_cold, 39.77 ff_hot dB; func 39.69-39.80 dB (limit 40 +/- 1)
+     - ac gain 39.85 tt, 39.87 ss_cold, 39.78 ff_hot dB; func 39.69-39.81 dB (limit 40 +/- 1)
      - met
    * - R9
      - sheet resistance and areas

@@ -10,9 +10,9 @@ matching. Specified: gain 40 dB, a high-pass corner of 5-50 Hz, an upper corner 
 current under 20 uA.
 
 This is the first whole circuit: every analog block as transistors on the schematic (xschem leaf
-cells, hand-written SPICE above them), measured at three corners. The settle logic, the
-pre-amplifier's layout, the real-number model and the datasheet are not built yet
-(`signoff/pending`).
+cells, hand-written SPICE above them), measured at three corners. Open: CMRR under mismatch, and
+the settle logic, the pre-amplifier's layout, the real-number model and the datasheet, which are
+not built yet (`signoff/pending`).
 
 ## Block diagram
 
@@ -38,29 +38,29 @@ OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of t
 ## Results
 
 Every figure below is from the schematic (ngspice 45, SKY130 kit, every analog block as
-transistors), from the whole sign-off run `signoff run signoff/subcia.toml` with this commit's
-design: three corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed
-mismatch samples on cmrr and outdc. "Worst" is over every corner, sample and common-mode level that
+transistors), from the whole sign-off run `signoff run signoff/subcia.toml` inside the fresh-clone
+`.ci/run` of 2026-12-25 on this design: three corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
+ff_hot 1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc. "Worst" is over every corner, sample and common-mode level that
 the row names. Not met rows stand in `signoff/pending`.
 
 | row | limit | figure (worst; corner) | run | stands |
 |---|---|---|---|---|
-| gain_1k | 40 +/- 1 dB | 39.77 dB ff_hot; 39.85 tt; 39.87 ss_cold | `ac` | met |
-| bw_upper | >= 10 kHz | 16.5 kHz ss_cold; 18.2 kHz tt; 20.2 kHz ff_hot | `ac` | met |
-| hp_corner | 5-50 Hz | 11.8-12.2 Hz | `ac` | met |
-| cmrr_50hz | >= 66 dB | 59.6 dB ff_hot vcm 0.3 V; 63.9 dB ss_cold; 66.1 dB tt (6 of 120 runs without an operating point) | `cmrr` | not met |
+| gain_1k | 40 +/- 1 dB | 39.78 dB ff_hot; 39.85 tt; 39.87 ss_cold | `ac` | met |
+| bw_upper | >= 10 kHz | 16.7 kHz ss_cold; 18.3 kHz tt; 20.4 kHz ff_hot | `ac` | met |
+| hp_corner | 5-50 Hz | 11.9 Hz ss_cold; 12.4 tt; 12.6 ff_hot | `ac` | met |
+| cmrr_50hz | >= 66 dB | 59.6 dB ff_hot vcm 0.3 V; 63.9 dB ss_cold; 66.1 dB tt (5 of 120 runs without an operating point: 4 at tt, 1 at ff_hot) | `cmrr` | not met |
 | cmrr_50hz_stretch | >= 80 dB | as above | `cmrr` | not met (stretch) |
-| cmrr_50hz_offset (project's own) | >= 66 dB | 55.6 dB ff_hot vcm 0.3 V; 64.1 dB ss_cold; 63.4 dB tt | `cmrr` | not met |
-| out_dc | <= 20 mV | 8.9 mV ff_hot (+/-30 mV offset) | `outdc` | met |
-| noise | <= 20 uVrms | 9.99 uVrms tt; 9.51 ss_cold | `noise` | met |
-| noise_stretch | <= 10 uVrms | 9.99 uVrms tt | `noise` | met (stretch) |
+| cmrr_50hz_offset (project's own) | >= 66 dB | 55.6 dB ff_hot vcm 0.3 V; 61.9 dB ss_cold vcm 0.7 V; 63.4 dB tt vcm 0.7 V | `cmrr` | not met |
+| out_dc | <= 20 mV | 8.7 mV ff_hot; 8.3 ss_cold; 8.0 tt (+/-30 mV offset, 120 of 120 runs) | `outdc` | met |
+| noise | <= 20 uVrms | 9.98 uVrms tt; 9.50 ss_cold | `noise` | met |
+| noise_stretch | <= 10 uVrms | 9.98 uVrms tt | `noise` | met (stretch) |
 | idd | <= 20 uA | 14.1 uA tt | `idd` | met |
-| servo_pm | >= 60 deg | 66.1 deg ff_hot; 67.4 tt; 69.7 ss_cold | `servo_pm` | met |
-| xloop_pm | >= 45 deg | 75.9 deg (DDCC1, ff_hot); DDCC1-4 75.9-98.7 | `xloop_pm` | met |
-| startup | <= 1 ms | 474 us ss_cold; 298 tt; 137 ff_hot | `startup` | met |
-| func_gain | 40 +/- 1 dB | 39.69-39.80 dB, vcm 0.3 and 0.7 V | `func` | met |
-| func_thd | <= 1 % | 0.34 % ff_hot vcm 0.7 V; 0.19 % tt | `func` | met |
-| settle | <= 300 ms | not reached: output mean 1.24 V at 350 ms, tt | `settle` | not met |
+| servo_pm | >= 60 deg | 65.3 deg ff_hot; 67.0 tt; 69.5 ss_cold | `servo_pm` | met |
+| xloop_pm | >= 45 deg | 62.8 deg (DDCC3, ff_hot); DDCC1-4 62.8-99.7 over the corners | `xloop_pm` | met |
+| startup | <= 1 ms | 475 us ss_cold; 300 tt; 137 ff_hot | `startup` | met |
+| func_gain | 40 +/- 1 dB | 39.69-39.81 dB, vcm 0.3 and 0.7 V | `func` | met |
+| func_thd | <= 1 % | 0.35 % ff_hot vcm 0.7 V; 0.19 % tt | `func` | met |
+| settle | <= 300 ms | 129 ms tt (FAST tied low: the servo at its normal rate) | `settle` | met |
 | model_*, logic_*, flow_* | | the model and the settle logic are not built | | pending |
 
 Design-review runs (R1-R9) and their figures: `doc/design_review.rst`. Design failures met so far,
@@ -80,7 +80,9 @@ Both first run `.ci/setup` (`make setup`), which installs the missing Debian and
 and fails on a missing tool or kit.
 
 `.ci/run` installs the packages, builds everything from source, runs `make test`, then
-`signoff run signoff/subcia.toml` whole. Other targets: `make bypass` and `make iref-absent`
+`signoff run signoff/subcia.toml` whole. On a fresh clone with an empty HOME it ended SIGNOFF OPEN
+in 32 min 22 s on 8 cores (2026-12-25; 147 CPU-minutes), over the 30 min aim: the 120 cmrr runs
+and the 350 ms settle record, one ngspice thread of ~13 min, take most of it. Other targets: `make bypass` and `make iref-absent`
 (design-review runs, figures in `doc/design_review.rst`).
 
 ## Files

@@ -183,7 +183,10 @@ DDCC3 down to 59.3 deg.
 
 **`.ci/run` takes 36 min on 8 cores (the spec check 32 min), over its 30 min aim.** Cause: the
 settle run is one ngspice thread for a 350 ms record (~410 000 time points while the output is
-railed) and sets the critical path; cmrr's 120 runs take most of the rest. Not fixed yet.
+railed) and sets the critical path; cmrr's 120 runs take most of the rest. With the servo's well
+on VDD the output leaves the rail after ~100 ms and the settle run takes ~13 min; the fresh-clone
+`.ci/run` of 2026-12-25 took 32 min 22 s (147 CPU-minutes), still over the aim: the cmrr runs
+(nine operating points each, through gmin stepping) are most of it. Not fixed yet.
 
 ## Bias absent, planted fault
 
