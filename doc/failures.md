@@ -162,7 +162,7 @@ capacitance (2 x 4000 um2 in accumulation, ~60 pF) drags the floating well, and 
 kappa I/UT either way). T then sits at 1.52 V 0.5 ms after EN; FB starts to slew ~18 ms after EN,
 once the PMOS mirror's gate (PD) has come down, at ~4.6 mV/ms, and `settle` reads 129 ms at tt
 (`signoff sim signoff/subcia.toml settle --corner tt`, FAST still tied low). What remains slow:
-SHORT falls ~0.1 ms after EN, before VOM has settled, so CS starts ~0.23 V away from where it was
+SHORT falls within 0.1 ms of EN (RDY at ~25 us), before VOM has settled, so CS starts ~0.23 V away from where it was
 shorted and the servo slews ~0.4 V rather than 0.18 V; FAST from the settle logic is the planned
 cure.
 
@@ -187,6 +187,14 @@ railed) and sets the critical path; cmrr's 120 runs take most of the rest. With 
 on VDD the output leaves the rail after ~100 ms and the settle run takes ~13 min; the fresh-clone
 `.ci/run` of 2026-12-25 took 32 min 22 s (147 CPU-minutes), still over the aim: the cmrr runs
 (nine operating points each, through gmin stepping) are most of it. Not fixed yet.
+
+## Schematics
+
+**Every leaf cell was drawn as a grid of devices joined by net labels alone, with no wires: a netlist
+in xschem's format, not a schematic.** Fix: each cell redrawn with its stacks from VDD down to VSS,
+wires where devices meet, labels only on ports, rails and long bias runs, and each size note beside
+its device; netgen compared each new netlist with the old one (match, no property errors) and the
+block benches gave identical figures before and after.
 
 ## Bias absent, planted fault
 
