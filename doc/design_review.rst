@@ -107,7 +107,7 @@ fixed-seed samples, every corner). The case holds: at tt, vcm 0.3 V, with no mis
 --samples 0 --at vcm=0.3``).
 
 With mismatch the offset is not the only term. In the whole sign-off run the worst CMRR with
-offset is 55.6 dB (ff_hot, vcm 0.3 V), 64.1 dB at ss_cold and 63.4 dB at tt, and without offset
+offset is 55.6 dB (ff_hot, vcm 0.3 V), 61.9 dB at ss_cold (vcm 0.7 V) and 63.4 dB at tt, and without offset
 59.6 dB (ff_hot), 63.9 dB (ss_cold) and 66.1 dB (tt). The cause is the same: the X stage's pull-up
 or pull-down copies reach triode (Vds 17-63 mV), so the Z copy follows X's voltage. Five attempts
 at the Z mirror's cascode bias are recorded in ``doc/failures.md``; the fourth is kept (ss_cold

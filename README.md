@@ -40,8 +40,8 @@ OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of t
 Every figure below is from the schematic (ngspice 45, SKY130 kit, every analog block as
 transistors), from the whole sign-off run `signoff run signoff/subcia.toml` inside the fresh-clone
 `.ci/run` of 2026-12-25 on this design: three corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
-ff_hot 1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc. "Worst" is over every corner, sample and common-mode level that
-the row names. Not met rows stand in `signoff/pending`.
+ff_hot 1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc. "Worst" is over every
+corner, sample and common-mode level that the row names. Not met rows stand in `signoff/pending`.
 
 | row | limit | figure (worst; corner) | run | stands |
 |---|---|---|---|---|
@@ -82,8 +82,8 @@ and fails on a missing tool or kit.
 `.ci/run` installs the packages, builds everything from source, runs `make test`, then
 `signoff run signoff/subcia.toml` whole. On a fresh clone with an empty HOME it ended SIGNOFF OPEN
 in 32 min 22 s on 8 cores (2026-12-25; 147 CPU-minutes), over the 30 min aim: the 120 cmrr runs
-and the 350 ms settle record, one ngspice thread of ~13 min, take most of it. Other targets: `make bypass` and `make iref-absent`
-(design-review runs, figures in `doc/design_review.rst`).
+and the 350 ms settle record, one ngspice thread of ~13 min, take most of it. Other targets:
+`make bypass` and `make iref-absent` (design-review runs, figures in `doc/design_review.rst`).
 
 ## Files
 
