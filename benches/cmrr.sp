@@ -5,7 +5,11 @@
 * vcm + 20 mV and vcm - 20 mV, which bounds the 50 Hz fundamental of the swing from above.
 * Done at electrode offset 0 (cmrr_db) and at +30 mV and -30 mV (cmrr_off_db, printed twice): with
 * offset, X2 (or X1) sinks 0.9 uA near the bottom of its range, where the Z copy is weakest.
-* Also printed: the Z1 output current at each offset (design review R1).
+* Also written, for the post step's split of Acm into its terms: X1 - X2 and VOP - VOM over the
+* common mode, and the stage gains VOP - VOM over X1 - X2 and OUT over VOP - VOM. Printed here: the
+* Z1 output current at each offset (design review R1), and vds_margin_mv, the least Vds - Vdsat of
+* DDCC1's and DDCC2's X and Z copy devices (pull-ups, pull-downs and their cascodes) over all nine
+* operating points.
 * Post: benches/post/figures.py cmrr.
 .option num_threads=1
 .param vcm=0.5 voff=0 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0
@@ -19,6 +23,7 @@ xdut vdd 0 inp inn out iref en byp clk subcia
 * Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run
 optran 0 1 1 0 10u 0
+option keepopinfo
 set wr_singlescale
 set wr_vecnames
 let offs = vector(3)
@@ -28,6 +33,7 @@ let dvs = vector(3)
 let dvs[1] = 0.02
 let dvs[2] = -0.02
 let vcm0 = @vcmsrc[dc]
+let vdsm = 1e3
 let k = 0
 foreach tag 0 p n
   let vo = offs[k]
@@ -36,11 +42,15 @@ foreach tag 0 p n
   foreach sw 0 p n
     let vc = vcm0 + dvs[j]
     alter vcmsrc dc = $&vc
-    op
+    * one operating point a setting: keepopinfo keeps the op of each .ac as its own plot
+    alter vdif acmag = 0
+    alter vcmsrc acmag = 1
+    ac lin 1 50 50
     if $sim_status <> 0
       echo "cmrr: operating point failed"
       quit 1
     end
+    setplot previous
     * the amplifier's working state, not the latched one (VMID pulled far from VDD/2, servo railed)
     let vmid_off = abs(v(xdut.vmid) - v(vdd)/2)
     if vmid_off > 0.05
@@ -50,24 +60,50 @@ foreach tag 0 p n
     if j = 0
       let iz1_na = (v(xdut.xcore.vop) - v(xdut.vmid))/99.5e3*1e9
       echo "iz1_{$tag}_na = $&iz1_na"
+    end
+    * Vds - Vdsat of every X and Z copy device of DDCC1 and DDCC2 (their pull-ups, pull-downs and cascodes)
+    foreach dd xd1 xd2
+      foreach dv xmxp.msky130_fd_pr__pfet_01v8_lvt xmzp.msky130_fd_pr__pfet_01v8_lvt xmxpc.msky130_fd_pr__pfet_01v8_lvt xmzpc.msky130_fd_pr__pfet_01v8_lvt xmxn.msky130_fd_pr__nfet_01v8 xmzn.msky130_fd_pr__nfet_01v8 xmxnc.msky130_fd_pr__nfet_01v8_lvt xmznc.msky130_fd_pr__nfet_01v8_lvt
+        let mg = (abs(@m.xdut.xcore.xpre.{$dd}.{$dv}[vds]) - abs(@m.xdut.xcore.xpre.{$dd}.{$dv}[vdsat]))*1e3
+        if mg < vdsm
+          let vdsm = mg
+          set vdsm_at = "$dd $dv offset $tag swing $sw"
+        end
+      end
+    end
+    setplot next
+    let acm = v(out)/((v(elp) + v(eln))/2)
+    let acmr = real(acm)
+    let acmi = imag(acm)
+    * the common-mode error's terms: X1 - X2 (the input pairs), VOP - VOM (adds the Z copies)
+    let xdc = (v(xdut.x1) - v(xdut.x2))/((v(elp) + v(eln))/2)
+    let xdr = real(xdc)
+    let xdi = imag(xdc)
+    let pdc = (v(xdut.xcore.vop) - v(xdut.xcore.vom))/((v(elp) + v(eln))/2)
+    let pdr = real(pdc)
+    let pdi = imag(pdc)
+    wrdata acm_{$tag}_{$sw}.dat acmr acmi xdr xdi pdr pdi
+    if j = 0
       alter vdif acmag = 1
       alter vcmsrc acmag = 0
       ac lin 1 50 50
       let ad = v(out)/(v(elp) - v(eln))
       let adr = real(ad)
       let adi = imag(ad)
-      wrdata ad_{$tag}.dat adr adi
+      * the stages' differential gains: Z over X (VOP - VOM over X1 - X2) and the second stage's
+      let gxz = (v(xdut.xcore.vop) - v(xdut.xcore.vom))/(v(xdut.x1) - v(xdut.x2))
+      let gxr = real(gxz)
+      let gxi = imag(gxz)
+      let a2 = v(out)/(v(xdut.xcore.vop) - v(xdut.xcore.vom))
+      let a2r = real(a2)
+      let a2i = imag(a2)
+      wrdata ad_{$tag}.dat adr adi gxr gxi a2r a2i
     end
-    alter vdif acmag = 0
-    alter vcmsrc acmag = 1
-    ac lin 1 50 50
-    let acm = v(out)/((v(elp) + v(eln))/2)
-    let acmr = real(acm)
-    let acmi = imag(acm)
-    wrdata acm_{$tag}_{$sw}.dat acmr acmi
     let j = j + 1
   end
   let k = k + 1
 end
+echo "vds_margin_mv = $&vdsm"
+echo "least margin at: $vdsm_at"
 .endc
 .end

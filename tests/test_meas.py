@@ -303,13 +303,19 @@ class Cli(unittest.TestCase):
             self.assertEqual(r.returncode, 1, bench)
             self.assertNotIn(" = ", r.stdout, bench)
 
+    def write_cmrr(self, d, acm_of, xd=1e-4, pd=3e-4):
+        for tag in ("0", "p", "n"):
+            write_table(os.path.join(d, f"ad_{tag}.dat"),
+                        ["frequency", "adr", "adi", "gxr", "gxi", "a2r", "a2i"],
+                        [[50], [99.0], [-5.0], [2.0], [0.0], [16.5], [0.0]])
+            for sw in ("0", "p", "n"):
+                write_table(os.path.join(d, f"acm_{tag}_{sw}.dat"),
+                            ["frequency", "acmr", "acmi", "xdr", "xdi", "pdr", "pdi"],
+                            [[50], [0.0], [acm_of(tag, sw)], [xd], [0.0], [pd], [0.0]])
+
     def test_cmrr_picks_worst_acm(self):
         d = tempfile.mkdtemp()
-        for tag in ("0", "p", "n"):
-            write_table(os.path.join(d, f"ad_{tag}.dat"), ["frequency", "adr", "adi"], [[50], [99.0], [-5.0]])
-            for sw, acm in (("0", 1e-3), ("p", 3e-3 if tag == "p" else 1e-3), ("n", 2e-3)):
-                write_table(os.path.join(d, f"acm_{tag}_{sw}.dat"), ["frequency", "acmr", "acmi"],
-                            [[50], [0.0], [acm]])
+        self.write_cmrr(d, lambda tag, sw: {"0": 1e-3, "p": 3e-3 if tag == "p" else 1e-3, "n": 2e-3}[sw])
         r = self.run_cli("cmrr", d)
         self.assertEqual(r.returncode, 0, r.stderr)
         vals = [ln.split(" = ") for ln in r.stdout.splitlines() if ln.startswith("cmrr")]
@@ -319,6 +325,38 @@ class Cli(unittest.TestCase):
         self.assertAlmostEqual(float(vals[1][1]), 20 * math.log10(ad / 3e-3), delta=1e-3)
         self.assertAlmostEqual(float(vals[2][1]), 20 * math.log10(ad / 2e-3), delta=1e-3)
 
+    def test_cmrr_terms_printed(self):
+        # X1 - X2 moves 1e-4 per volt, VOP - VOM 3e-4: pairs 16.5 x 2 x 1e-4 = 3.3e-3 at OUT,
+        # copies 16.5 x (3e-4 - 2e-4) = 1.65e-3, and the rest of Acm (5.5e-3j) is the second stage's.
+        d = tempfile.mkdtemp()
+        self.write_cmrr(d, lambda tag, sw: 5.5e-3)
+        r = self.run_cli("cmrr", d)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        figs = dict(ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln)
+        ad = abs(99 - 5j)
+        self.assertAlmostEqual(float(figs["cm_pairs_0_db"]), 20 * math.log10(ad / 3.3e-3), delta=1e-3)
+        self.assertAlmostEqual(float(figs["cm_copies_0_db"]), 20 * math.log10(ad / 1.65e-3), delta=1e-3)
+        stage2 = abs(5.5e-3j - 16.5 * 3e-4)
+        self.assertAlmostEqual(float(figs["cm_stage2_0_db"]), 20 * math.log10(ad / stage2), delta=1e-3)
+
+    def test_cm_terms_add_up(self):
+        t = m.cm_terms(0.06 + 0.01j, 1e-3, 3e-3 - 1e-4j, 2.0, 16.7)
+        self.assertAlmostEqual(abs(t["pairs"] - 0.0334), 0, delta=1e-9)
+        self.assertAlmostEqual(abs(t["copies"] - 16.7 * (1e-3 - 1e-4j)), 0, delta=1e-9)
+        self.assertAlmostEqual(abs(sum(t.values()) - (0.06 + 0.01j)), 0, delta=1e-12)
+        with self.assertRaises(m.MeasureError):
+            m.cm_terms(0.06, 1e-3, 3e-3, 0.0, 16.7)
+
+    def test_cmrr_old_columns_fail(self):
+        d = tempfile.mkdtemp()
+        for tag in ("0", "p", "n"):
+            write_table(os.path.join(d, f"ad_{tag}.dat"), ["frequency", "adr", "adi"], [[50], [99.0], [-5.0]])
+            for sw in ("0", "p", "n"):
+                write_table(os.path.join(d, f"acm_{tag}_{sw}.dat"), ["frequency", "acmr", "acmi"],
+                            [[50], [0.0], [1e-3]])
+        r = self.run_cli("cmrr", d)
+        self.assertEqual(r.returncode, 1)
+        self.assertNotIn("cmrr_db", r.stdout)
 
 if __name__ == "__main__":
     unittest.main()

@@ -66,23 +66,36 @@ def bench_xloop_pm(d):
 
 
 def bench_cmrr(d):
-    """CMRR at 50 Hz: Ad over the worst Acm of the swing (vcm, vcm + 20 mV, vcm - 20 mV), per offset."""
+    """CMRR at 50 Hz: Ad over the worst Acm of the swing (vcm, vcm + 20 mV, vcm - 20 mV), per offset.
+
+    Beside each CMRR, the common-mode error at that worst point split into its terms, each printed as
+    the CMRR it alone would give (Ad over the term): cm_pairs (X1 - X2, the DDCC input pairs),
+    cm_copies (the Z copies and R1), cm_stage2 (DDCC3, the servo and VMID).
+    """
     for tag, name in (("0", "cmrr_db"), ("p", "cmrr_off_db"), ("n", "cmrr_off_db")):
-        a_d = abs(single(path(d, f"ad_{tag}.dat"), "adr", "adi"))
-        a_cm = m.worst([abs(single(path(d, f"acm_{tag}_{sw}.dat"), "acmr", "acmi"))
-                        for sw in ("0", "p", "n")], lower_is_worse=False)
+        t = m.load_table(path(d, f"ad_{tag}.dat"), ["adr", "adi", "gxr", "gxi", "a2r", "a2i"], min_rows=1)
+        if len(t["scale"]) != 1:
+            raise m.MeasureError(f"ad_{tag}.dat: {len(t['scale'])} points, one expected")
+        a_d = abs(complex(t["adr"][0], t["adi"][0]))
+        g_xz = complex(t["gxr"][0], t["gxi"][0])
+        a2 = complex(t["a2r"][0], t["a2i"][0])
+        swing = {}
+        for sw in ("0", "p", "n"):
+            c = m.load_table(path(d, f"acm_{tag}_{sw}.dat"),
+                             ["acmr", "acmi", "xdr", "xdi", "pdr", "pdi"], min_rows=1)
+            if len(c["scale"]) != 1:
+                raise m.MeasureError(f"acm_{tag}_{sw}.dat: {len(c['scale'])} points, one expected")
+            swing[sw] = [complex(c[a][0], c[b][0]) for a, b in (("acmr", "acmi"), ("xdr", "xdi"),
+                                                                ("pdr", "pdi"))]
+        a_cm = m.worst([abs(v[0]) for v in swing.values()], lower_is_worse=False)
         if a_d <= 0 or a_cm <= 0:
             raise m.MeasureError(f"offset {tag}: a gain is zero (Ad {a_d}, Acm {a_cm})")
         out(name, 20 * math.log10(a_d / a_cm))
         out(f"acm_{tag}_db", 20 * math.log10(a_cm))
-
-
-def single(fname, re_name, im_name):
-    """The one complex value of a one-point .ac file."""
-    t = m.load_table(fname, [re_name, im_name], min_rows=1)
-    if len(t["scale"]) != 1:
-        raise m.MeasureError(f"{fname}: {len(t['scale'])} points, one expected")
-    return complex(t[re_name][0], t[im_name][0])
+        worst_sw = next(sw for sw, v in swing.items() if abs(v[0]) == a_cm)
+        terms = m.cm_terms(*swing[worst_sw], g_xz, a2)
+        for k in ("pairs", "copies", "stage2"):
+            out(f"cm_{k}_{tag}_db", 20 * math.log10(a_d / max(abs(terms[k]), 1e-30)))
 
 
 def bench_func(d):

@@ -153,6 +153,23 @@ def worst(values, lower_is_worse=True):
     return min(vals) if lower_is_worse else max(vals)
 
 
+
+def cm_terms(acm, xd_cm, pd_cm, g_xz, a2):
+    """Split the amplifier's common-mode gain into the terms of its stages (complex, at OUT).
+
+    acm:   OUT over the input common mode
+    xd_cm: X1 - X2 over the input common mode (the DDCC input pairs' conversion)
+    pd_cm: VOP - VOM over the input common mode (adds the Z copies' error)
+    g_xz:  VOP - VOM over X1 - X2 for a differential input (6 R1 / 3 R2 = 2 by design)
+    a2:    OUT over VOP - VOM for a differential input (the second stage with the servo)
+    Returns {"pairs", "copies", "stage2"}, which add up to acm.
+    """
+    if g_xz == 0 or a2 == 0:
+        raise MeasureError("common-mode terms: a stage gain is zero")
+    pairs = a2 * g_xz * xd_cm
+    copies = a2 * (pd_cm - g_xz * xd_cm)
+    return {"pairs": pairs, "copies": copies, "stage2": acm - a2 * pd_cm}
+
 # ---------------------------------------------------------------------------------------------------
 # Transient waveforms.
 
