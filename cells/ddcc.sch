@@ -579,3 +579,177 @@ C {lab_pin.sym} 5910 -170 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5910 170 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5780 -170 0 0 {name=l47 sig_type=std_logic lab=VCPZ}
 C {lab_pin.sym} 5780 170 0 0 {name=l48 sig_type=std_logic lab=VCNZ}
+T {Bias-absent hold: with no IB the cell's VBN copy MHC is off, the long pull-up lifts HD, and the four switches hold both class-AB gates and their bias nodes off} -120 590 0 0 0.3 0.3 {}
+T {(X and Z outputs floating, no supply current); with IB present MHC sinks ~4x the pull-up, HD sits within ~35 mV of VSS and every switch is off} -120 630 0 0 0.3 0.3 {}
+N -120 700 220 700 {}
+N 220 700 330 700 {}
+N 330 700 1380 700 {}
+N 1380 700 1680 700 {}
+N 1680 700 2080 700 {}
+N -120 1960 110 1960 {}
+N 110 1960 220 1960 {}
+N 220 1960 780 1960 {}
+N 780 1960 1080 1960 {}
+N 1080 1960 1380 1960 {}
+C {lab_pin.sym} -120 700 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -120 1960 0 0 {name=l102 sig_type=std_logic lab=VSS}
+N 220 700 220 750 {}
+N 330 700 330 780 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MHU1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 780 110 780 {}
+N 220 780 330 780 {}
+N 220 810 220 830 {}
+N 110 780 110 860 {}
+N 330 780 330 860 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 860 0 0 {name=MHU2 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 860 110 860 {}
+N 220 860 330 860 {}
+N 220 890 220 910 {}
+N 110 860 110 940 {}
+N 330 860 330 940 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 940 0 0 {name=MHU3 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 940 110 940 {}
+N 220 940 330 940 {}
+N 220 970 220 990 {}
+N 110 940 110 1020 {}
+N 330 940 330 1020 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1020 0 0 {name=MHU4 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1020 110 1020 {}
+N 220 1020 330 1020 {}
+N 220 1050 220 1070 {}
+N 110 1020 110 1100 {}
+N 330 1020 330 1100 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MHU5 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1100 110 1100 {}
+N 220 1100 330 1100 {}
+N 220 1130 220 1150 {}
+N 110 1100 110 1180 {}
+N 330 1100 330 1180 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1180 0 0 {name=MHU6 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1180 110 1180 {}
+N 220 1180 330 1180 {}
+N 220 1210 220 1230 {}
+N 110 1180 110 1260 {}
+N 330 1180 330 1260 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1260 0 0 {name=MHU7 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1260 110 1260 {}
+N 220 1260 330 1260 {}
+N 220 1290 220 1310 {}
+N 110 1260 110 1340 {}
+N 330 1260 330 1340 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1340 0 0 {name=MHU8 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1340 110 1340 {}
+N 220 1340 330 1340 {}
+N 220 1370 220 1390 {}
+N 110 1340 110 1420 {}
+N 330 1340 330 1420 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=MHU9 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1420 110 1420 {}
+N 220 1420 330 1420 {}
+N 220 1450 220 1470 {}
+N 110 1420 110 1500 {}
+N 330 1420 330 1500 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MHU10 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1500 110 1500 {}
+N 220 1500 330 1500 {}
+N 220 1530 220 1550 {}
+N 110 1500 110 1580 {}
+N 330 1500 330 1580 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1580 0 0 {name=MHU11 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1580 110 1580 {}
+N 220 1580 330 1580 {}
+N 220 1610 220 1630 {}
+N 110 1580 110 1660 {}
+N 330 1580 330 1660 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1660 0 0 {name=MHU12 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 180 1660 110 1660 {}
+N 220 1660 330 1660 {}
+N 110 1660 110 1960 {}
+T {MHU1-MHU12: fixed pull-up, 12 segments
+W=0.42 L=20 (gates at VSS): ~45 nA at
+tt, 25 nA ss_cold, 69 nA ff_hot} 360 752 0 0 0.2 0.2 {}
+T {MHU2: segment 2 of 12} 360 850 0 0 0.2 0.2 {}
+T {MHU3: segment 3 of 12} 360 930 0 0 0.2 0.2 {}
+T {MHU4: segment 4 of 12} 360 1010 0 0 0.2 0.2 {}
+T {MHU5: segment 5 of 12} 360 1090 0 0 0.2 0.2 {}
+T {MHU6: segment 6 of 12} 360 1170 0 0 0.2 0.2 {}
+T {MHU7: segment 7 of 12} 360 1250 0 0 0.2 0.2 {}
+T {MHU8: segment 8 of 12} 360 1330 0 0 0.2 0.2 {}
+T {MHU9: segment 9 of 12} 360 1410 0 0 0.2 0.2 {}
+T {MHU10: segment 10 of 12} 360 1490 0 0 0.2 0.2 {}
+T {MHU11: segment 11 of 12} 360 1570 0 0 0.2 0.2 {}
+T {MHU12: segment 12 of 12} 360 1650 0 0 0.2 0.2 {}
+N 220 1690 220 1720 {}
+N 220 1720 220 1750 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1780 0 1 {name=MHC L=20 W=1.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+N 220 1780 220 1810 {}
+N 220 1810 220 1960 {}
+N 260 1780 300 1780 {}
+C {lab_pin.sym} 300 1780 0 1 {name=l103 sig_type=std_logic lab=VBN}
+T {MHC: 3 unit fingers of MNB
+(W=0.5 L=20 each) on VBN:
+~190 nA with IB present, 2.7x
+the pull-up at ff_hot, 7x at
+ss_cold; off without IB} 360 1760 0 0 0.2 0.2 {}
+N 220 1720 420 1720 {}
+C {lab_wire.sym} 420 1720 0 0 {name=l104 sig_type=std_logic lab=HD}
+N 420 1720 700 1720 {}
+N 700 1720 1000 1720 {}
+N 1000 1720 1320 1720 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 1800 0 0 {name=MHN L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 700 1720 700 1800 {}
+N 700 1800 740 1800 {}
+N 780 1800 780 1830 {}
+N 780 1830 780 1960 {}
+C {lab_pin.sym} 780 1770 0 1 {name=l105 sig_type=std_logic lab=GN}
+T {MHN: holds GN (X, Z pull-down
+gates) at VSS; standard Vt,
+L=2: ~3 pA at ff_hot when off} 790 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1800 0 0 {name=MHAN L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1000 1720 1000 1800 {}
+N 1000 1800 1040 1800 {}
+N 1080 1800 1080 1830 {}
+N 1080 1830 1080 1960 {}
+C {lab_pin.sym} 1080 1770 0 1 {name=l106 sig_type=std_logic lab=VABN}
+T {MHAN: holds VABN at VSS, so
+MABN cannot pass current
+between the held gates} 1090 1845 0 0 0.2 0.2 {}
+N 1320 1640 1320 1720 {}
+N 1320 1720 1320 1800 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 1640 0 0 {name=MHIP L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1800 0 0 {name=MHIN L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1320 1640 1340 1640 {}
+N 1320 1800 1340 1800 {}
+N 1380 700 1380 1610 {}
+N 1380 1640 1380 1610 {}
+N 1380 1670 1380 1720 {}
+N 1380 1720 1380 1770 {}
+N 1380 1800 1380 1830 {}
+N 1380 1830 1380 1960 {}
+T {MHIP, MHIN: HD inverter,
+L=1 as the bias cell's
+DET inverter; no static
+current with HD at a rail} 1100 1570 0 0 0.2 0.2 {}
+N 1380 1720 1470 1720 {}
+C {lab_wire.sym} 1470 1720 0 0 {name=l107 sig_type=std_logic lab=HDB}
+N 1470 1720 1560 1720 {}
+N 1560 1720 1560 940 {}
+N 1560 940 1600 940 {}
+N 1600 940 2000 940 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 800 0 0 {name=MHP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1600 940 1600 800 {}
+N 1600 800 1640 800 {}
+N 1680 700 1680 770 {}
+N 1680 800 1680 770 {}
+C {lab_pin.sym} 1680 830 0 1 {name=l108 sig_type=std_logic lab=GP}
+T {MHP: holds GP (X, Z pull-up
+gates) at VDD; L=2: fA when
+off} 1690 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 800 0 0 {name=MHAP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2000 940 2000 800 {}
+N 2000 800 2040 800 {}
+N 2080 700 2080 770 {}
+N 2080 800 2080 770 {}
+C {lab_pin.sym} 2080 830 0 1 {name=l109 sig_type=std_logic lab=VABP}
+T {MHAP: holds VABP at VDD, so
+MABP stays off} 2090 845 0 0 0.2 0.2 {}
