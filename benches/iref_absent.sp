@@ -1,6 +1,9 @@
-* SUBCIA iref_absent (design review R6): the supply ramps 0 -> vdd in 10 us with EN high and the IREF
-* pin open (the bench reference and its 1 GOhm removed). RDY must stay low, SHORT high, and the supply
-* current bounded; printed at 1 ms: rdy_v, short_v, idd_noref_ua (and the maximum over the record).
+* SUBCIA iref_absent (design review R6; the project's row iref_absent): the supply ramps 0 -> vdd in
+* 10 us with EN high and the IREF pin open (the bench reference and its 1 GOhm removed). RDY must stay
+* low and SHORT high, and the supply current stays below 2 uA: each DDCC's bias-absent hold (MHU/MHC,
+* cells/ddcc.sch and ddcc4.sch) holds its class-AB gates off, so what is left is the divider
+* (~0.45 uA at tt) and leakage. Printed at 1 ms: rdy_v, short_v, idd_noref_ua, and idd_noref_max_ua,
+* the largest supply current from 20 us (10 us after the ramp) to 1 ms.
 .option num_threads=1
 .param vcm=0.5 voff=0.03 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0
 .include benches/inc/frame.spice
