@@ -4,7 +4,8 @@
 #   make setup     installs what is missing on a fresh machine (both commands below run it first)
 #   make typical   the main job: the whole amplifier on the schematic at tt, every bench once
 #   make test      netlists, the measurement code's tests, and one short whole-circuit bench
-#   make bypass, make iref-absent   design-review runs (R7, R6)
+#   make bypass      design-review run (R7)
+#   make iref-absent the iref_absent rows' bench (R6) at the three corners
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -47,7 +48,8 @@ typical: setup netlist
 	  echo "== $$b"; $(SIM) $$b --corner tt --samples 0 --at vcm=0.5 2>&1 | tee build/typical/$$b.log; \
 	done
 
-# Design review R7 and R6 at typical (not rows: their figures go in doc/design_review.rst).
+# Design review R7 at typical (not a row: its figures go in doc/design_review.rst); R6, IREF absent,
+# is the project's rows iref_absent and iref_absent_peak, run here at the three corners.
 bypass: netlist
 	$(SIM) bypass --corner tt | tee build/bypass.log
 

@@ -47,9 +47,9 @@ Findings R1-R9
      - met
    * - R6
      - power-up with EN high; IREF missing
-     - ``startup`` (row); ``make iref-absent``
-     - ready 300 us tt, 475 us ss_cold, 137 us ff_hot (limit 1 ms); IREF absent (1 ms record): RDY 0, SHORT high, supply 16.4 uA tt, 6.0 uA ss_cold, 27.6 uA ff_hot (31.6 uA peak)
-     - start-up met; IREF-absent current bounded but not low (below); the Icarus reset test waits for ctrl
+     - ``startup`` (row); ``iref_absent`` (the project's rows ``iref_absent``, ``iref_absent_peak``; ``make iref-absent``)
+     - ready 318 us tt, 507 us ss_cold, 137 us ff_hot (limit 1 ms); IREF absent (1 ms record): RDY 0, SHORT high, supply 0.45 uA tt, 0.37 uA ss_cold, 0.60 uA ff_hot, peak 0.68 uA ff_hot (limit 2 uA; 16.4, 6.0, 27.6 uA before the DDCCs' bias-absent hold)
+     - start-up and IREF-absent current met; the Icarus reset test waits for ctrl
    * - R7
      - servo bypass with electrode offset
      - ``make bypass`` (tt)
@@ -75,11 +75,12 @@ Notes on the open findings
   pull-up copies of one DDCC can still sit at ~17 mV, where the Z copy follows X's voltage. Five
   attempts are recorded in ``doc/failures.md``; the next step named there is a VCPZ that tracks the
   pull-up's own current.
-- **R6, IREF absent.** With no IREF every DDCC's bias is off, its floating class-AB source pulls both
-  output gates low, and the pull-up copies conduct into VMID, which DDCC4 sinks. The current is
-  bounded (no runaway) but is at or above the working supply current. A switch that holds the
-  class-AB gates off while the DDCC's bias is absent is the fix to try; it is listed in
-  ``signoff/pending``.
+- **R6, IREF absent.** With no IREF every DDCC's bias is off and its class-AB gates were left
+  floating; DDCC4, whose X devices drive VMID with no cascode, then conducted 16-27 uA from VDD to
+  VSS. Each DDCC now holds its class-AB gates and their bias nodes off while its own bias is absent
+  (a copy of its VBN branch against a fixed long-PMOS pull-up, ``doc/failures.md``). Figures above
+  are from ``signoff sim signoff/subcia.toml iref_absent`` and ``startup`` at each corner on this
+  design, not yet from a whole sign-off run.
 - **R7.** The bypass run is at tt only, with FAST tied low (the settle logic is not built).
 
 What was not run: the Icarus reset test (R6) and the FAST recovery (R7), which need the settle logic;

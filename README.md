@@ -61,7 +61,13 @@ corner, sample and common-mode level that the row names. Not met rows stand in `
 | func_gain | 40 +/- 1 dB | 39.69-39.81 dB, vcm 0.3 and 0.7 V | `func` | met |
 | func_thd | <= 1 % | 0.35 % ff_hot vcm 0.7 V; 0.19 % tt | `func` | met |
 | settle | <= 300 ms | 129 ms tt (FAST tied low: the servo at its normal rate) | `settle` | met |
+| iref_absent (project's own) | <= 2 uA, IREF pin open | 0.60 uA ff_hot; 0.45 tt; 0.37 ss_cold (peak 0.68 uA ff_hot, row iref_absent_peak) (*) | `iref_absent` | met |
 | model_*, logic_*, flow_* | | the model and the settle logic are not built | | pending |
+
+(*) From `signoff sim signoff/subcia.toml iref_absent --corner C` on this design, not yet from a whole
+sign-off run. The DDCCs' bias-absent hold that this row needs adds ~0.18 uA to the working supply
+current and moves start-up to 318 us tt, 507 us ss_cold, 137 us ff_hot (`idd` 14.3 uA tt,
+`startup`, same runs); the idd and startup rows above are from the whole run before it.
 
 Design-review runs (R1-R9) and their figures: `doc/design_review.rst`. Design failures met so far,
 with what was tried: `doc/failures.md`.
@@ -83,7 +89,8 @@ and fails on a missing tool or kit.
 `signoff run signoff/subcia.toml` whole. On a fresh clone with an empty HOME it ended SIGNOFF OPEN
 in 32 min 22 s on 8 cores (2026-12-25; 147 CPU-minutes), over the 30 min aim: the 120 cmrr runs
 and the 350 ms settle record, one ngspice thread of ~13 min, take most of it. Other targets:
-`make bypass` and `make iref-absent` (design-review runs, figures in `doc/design_review.rst`).
+`make bypass` (a design-review run, figures in `doc/design_review.rst`) and `make iref-absent` (the
+iref_absent rows' bench at the three corners).
 
 ## Files
 

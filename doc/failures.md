@@ -196,13 +196,36 @@ wires where devices meet, labels only on ports, rails and long bias runs, and ea
 its device; netgen compared each new netlist with the old one (match, no property errors) and the
 block benches gave identical figures before and after.
 
-## Bias absent, planted fault
+## Bias absent (IREF open), planted fault
 
-**With IREF absent the supply current is 15.2 uA at tt and 24.3 uA at ff_hot (29.4 uA peak), as
-much as in operation** (`make iref-absent`; RDY stays 0 and SHORT 1 as planned). Cause, read from
-the ff_hot run at 1 ms: with no IB every DDCC's VABP falls, its floating class-AB source ties GP to
-GN at ~0.27 V, the pull-ups conduct fully and DDCC4 sinks their current from VMID. Not fixed: a
-switch holding the class-AB gates off while the cell's bias is absent is the next step (pending).
+**With IREF absent the supply current was 16.4 uA at tt, 6.0 uA at ss_cold and 27.6 uA at ff_hot
+(31.6 uA peak), as much as in operation** (`signoff sim signoff/subcia.toml iref_absent --corner C`,
+1 ms after the supply ramp with EN high; RDY stayed 0 and SHORT 1 as planned). Cause, read from
+every device's current and the class-AB nodes at 1 ms (ngspice `show`, each corner): 15.9 uA at tt
+(5.6 uA ss_cold, 27 uA ff_hot) ran straight through DDCC4's X stage, pull-up MXP and pull-down MXN
+both on, because with no IB its class-AB gates GP and GN were left floating mid-rail (0.78 and
+0.71 V at tt): MABP's gate VABP rose to VDD and MABN's gate VABN fell, so the floating source was
+off and nothing defined either gate. DDCC4 drives VMID with no X cascode (the latch fix above), so
+nothing stopped the shoot-through. DDCC1-3's gates floated too (DDCC1's at 0.26-0.29 V at ff_hot),
+but their X and Z cascodes (VCPZ, VCNZ) lose their bias too, so they drew only ~0.3 uA at ff_hot; the divider drew
+0.45 uA at tt as designed. An earlier reading (VABP falling, the pull-ups sourcing into VMID) was
+not borne out by the device currents. Fix: a bias-absent hold in every DDCC cell, sensed from the
+cell's own bias: a copy of the VBN branch (MHC, 3 unit fingers, ~190 nA) against a fixed pull-up
+of 12 long PMOS segments (~45 nA at tt, 25 nA ss_cold, 69 nA ff_hot) gives HD, high only while the
+cell's bias is absent; HD and its inverse hold GP at VDD, GN at VSS, VABP at VDD and VABN at VSS
+through four L=2 switches. Supply current with IREF open is now 0.45 uA tt, 0.37 uA ss_cold,
+0.60 uA ff_hot (peaks 0.52, 0.49, 0.68 uA; the project's rows `iref_absent` and
+`iref_absent_peak`, 2 uA), the divider and leakage. In operation HD sits at 34 mV at ff_hot; there
+the switches leak 2-3 pA (NMOS, into GN and VABN) and under 1 fA (PMOS, into GP and VABP), beside
+the ~110-240 nA that the class-AB branch carries (device currents 1 ms into a supply ramp with
+IREF present, ff_hot). The nominal working figures moved by no more than their last digit except the supply current (+0.18 uA at tt, the
+four pull-ups) and start-up (300 -> 318 us tt, 475 -> 507 us ss_cold, 137 us ff_hot unchanged; the
+hold lets go of the gates only once MHC's copy beats the pull-up, at ~1/4 of VBN's final current;
+the delay was not analysed further). A first try with L=1 switches read a 1.14 uA peak at ff_hot
+and 2.6-3.3 pA of NMOS switch leakage; L=2 was kept. Mismatch samples are drawn afresh: each DDCC
+gained 19 devices, which moves the draws of the instances after them (VMID's error, set mostly by
+DDCC4's offset, changed sample by sample in `outdc --samples 5` at tt while every nominal figure
+stayed), so sample-by-sample figures before and after are not comparable.
 
 **The planted fault (servo sense inputs swapped) was not caught when aimed at servo_pm.** Cause: with
 the wrong sign the servo rails and its loop gain is ~1e-7, so the bench gives no figure, and a run
