@@ -7,8 +7,10 @@
 * (3 x 30 mV / 100 kOhm = 0.9 uA) within the X stage's class-AB drive and the R1 term of the CMRR small.
 .include netlist/runit.spice
 
-* preamp_core brings out each DDCC's X and XS (the X-side gate of its Y3/X pair) so that a bench can
-* break the X-follower loop between them; preamp ties them, as every level above does.
+* preamp_core is drawn (layout/preamp.tcl); its extracted netlist carries the wiring's capacitance,
+* so it holds no estimated wire loads. It brings out each DDCC's X and XS (the X-side gate of its
+* Y3/X pair) so that a bench can break the X-follower loop between them; preamp ties them, as every
+* level above does.
 .subckt preamp_core VDD VSS INP INN VOP VOM VMID IB1 IB2 X1 XS1 X2 XS2
 *      VDD VSS Y1  Y2  Y3  X  XS  Z   IB
 xd1   VDD VSS INP INN INP X1 XS1 VOP IB1 ddcc
@@ -16,12 +18,6 @@ xd2   VDD VSS INN INP INN X2 XS2 VOM IB2 ddcc
 xr2   X1  X2   VSS runit10
 xr1a  VOP VMID VSS runit10
 xr1b  VOM VMID VSS runit10
-* Estimated wire loads until the layout is extracted: X1/X2 run the length of R2 and both pairs'
-* XS gates (~40 fF each); VOP/VOM leave the block for DDCC3, the servo's CS and R1 (~40 fF each).
-cwx1  X1  VSS 40f
-cwx2  X2  VSS 40f
-cwop  VOP VSS 40f
-cwom  VOM VSS 40f
 .ends preamp_core
 
 .subckt preamp VDD VSS INP INN VOP VOM VMID IB1 IB2
