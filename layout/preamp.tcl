@@ -126,6 +126,7 @@ proc rarray {} {
     set order {}
     for {set i 0} {$i < 5} {incr i} { lappend order R1a R2 R1b R1b R2 R1a }
     set ends {R1a {VOP VMID} R2 {X1 X2} R1b {VOM VMID}}
+    set units {R1a 10 R2 10 R1b 10}    ;# runit10 each (netlist/preamp.spice)
     set pls {}
     foreach d {1 2} { lappend pls {res res_high_po_0p69 0.69 20 VSS VSS} }
     set k [dict create R1a 0 R2 0 R1b 0]
@@ -133,7 +134,7 @@ proc rarray {} {
         dict incr k $r; set u [dict get $k $r]
         lassign [dict get $ends $r] p m
         set lo [expr {$u == 1 ? $p : "${r}_n[expr {$u-1}]"}]
-        set hi [expr {$u == 10 ? $m : "${r}_n$u"}]
+        set hi [expr {$u == [dict get $units $r] ? $m : "${r}_n$u"}]
         # odd units run top (towards P) to bottom, even units bottom to top
         if {$u % 2} { set top $lo; set bot $hi } else { set top $hi; set bot $lo }
         lappend pls [list res res_high_po_0p69 0.69 20 $top $bot]
