@@ -208,3 +208,23 @@ switch holding the class-AB gates off while the cell's bias is absent is the nex
 the wrong sign the servo rails and its loop gain is ~1e-7, so the bench gives no figure, and a run
 with no figure is not a catch. Fix: the fault aims at func_gain, which it moves to -86 to -101 dB
 in all six runs (aimed at out_dc, one of 60 runs found no operating point).
+
+## Pre-amplifier layout
+
+**Magic's DRC found 264 tap faults (licon.7) in the guard rings**, at the ends of each ring's top
+contact row (`make layout`, then Magic's `drc check` on preamp_core). Cause: the kit's ring and device
+procedures draw around the corner of Magic's cursor box, which the script had left at the last via
+it drew, and under the rc file's lambda snap some 0.085 um steps rounded; the top corners of every
+ring lost their tap diffusion. Fix: `snap internal` for the whole script and the box set to the
+origin before each kit procedure: 0 errors, and the kit's KLayout deck agrees.
+
+**LVS: 83 nets in the layout against 77** (`signoff extract signoff/preamp.toml`): in each DDCC the
+VBN cascode MNBC (W=2.67) was joined to nothing. Cause: Magic wrote that one device cell at lambda
+scale (0.01 um, no `magscale` line; 2.67/2 is off the 0.005 um grid) and the script read every
+cell's rectangles at 0.005 um, so MNBC's pins were drawn at half their place. Fix: read each cell's
+scale from its file: LVS matches.
+
+**MIM to unrelated met3 (capm.11, 20 places) and met3/met4 minimum area (35 places).** Cause:
+capacitors 1 um apart and 1 um below the channel's tracks (1.34 um needed); a port's spine or a
+net's track with one via only. Fix: each MIM placed in a box 1.2 um larger all round; tracks and
+spines at least 1 um and 0.8 um long.
