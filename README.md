@@ -10,9 +10,10 @@ matching. Specified: gain 40 dB, a high-pass corner of 5-50 Hz, an upper corner 
 current under 20 uA.
 
 This is the first whole circuit: every analog block as transistors on the schematic (xschem leaf
-cells, hand-written SPICE above them), measured at three corners. Open: CMRR under mismatch, and
-the settle logic, the pre-amplifier's layout, the real-number model and the datasheet, which are
-not built yet (`signoff/pending`).
+cells, hand-written SPICE above them), measured at three corners, and the pre-amplifier drawn in
+Magic, DRC and LVS clean, whose extracted netlist every whole-amplifier deck now simulates
+(`doc/layout.md`). Open: CMRR under mismatch, and the settle logic, the real-number model and the
+datasheet, which are not built yet (`signoff/pending`).
 
 ## Block diagram
 
@@ -61,7 +62,17 @@ corner, sample and common-mode level that the row names. Not met rows stand in `
 | func_gain | 40 +/- 1 dB | 39.69-39.81 dB, vcm 0.3 and 0.7 V | `func` | met |
 | func_thd | <= 1 % | 0.35 % ff_hot vcm 0.7 V; 0.19 % tt | `func` | met |
 | settle | <= 300 ms | 129 ms tt (FAST tied low: the servo at its normal rate) | `settle` | met |
+| preamp_gain (extracted) | 15.06-16.06 dB | 15.482 dB ff_hot; 15.519 tt; 15.525 ss_cold | `signoff run signoff/preamp.toml` (SIGNOFF PASS) | met |
 | model_*, logic_*, flow_* | | the model and the settle logic are not built | | pending |
+
+The whole-amplifier figures above are from the schematic run made before the pre-amplifier was
+drawn (with its estimated wire loads); `signoff/subcia.toml` now simulates the extracted
+pre-amplifier, and at tt it gives gain_1k 39.855 dB, bw_upper 18.3 kHz and X-loop margins of
+70.7-84.6 deg (`doc/layout.md`); the other rows were not rerun with it yet.
+
+![pre-amplifier layout (GDS from layout/preamp.tcl, not extracted; make layout-png)](doc/preamp_layout.png)
+
+Pre-amplifier, 81 478 um2 (signoff's `preamp_core.area_um2`).
 
 Design-review runs (R1-R9) and their figures: `doc/design_review.rst`. Design failures met so far,
 with what was tried: `doc/failures.md`.
@@ -83,7 +94,9 @@ and fails on a missing tool or kit.
 `signoff run signoff/subcia.toml` whole. On a fresh clone with an empty HOME it ended SIGNOFF OPEN
 in 32 min 22 s on 8 cores (2026-12-25; 147 CPU-minutes), over the 30 min aim: the 120 cmrr runs
 and the 350 ms settle record, one ngspice thread of ~13 min, take most of it. Other targets:
-`make bypass` and `make iref-absent` (design-review runs, figures in `doc/design_review.rst`).
+`make bypass` and `make iref-absent` (design-review runs, figures in `doc/design_review.rst`),
+`make layout` (the pre-amplifier's GDS and its LVS schematic in build/layout; `make test` runs it) and
+`make layout-png`.
 
 ## Files
 
@@ -91,10 +104,11 @@ and the 350 ms settle record, one ngspice thread of ~13 min, take most of it. Ot
 |---|---|
 | `cells/*.sch` | leaf cells (xschem): `ddcc` (DDCC1-3), `ddcc4` (VMID follower), `servo`, `bias`, `refdiv`, `shortlogic` |
 | `netlist/preamp.spice`, `netlist/subcia.spice`, `netlist/runit.spice` | the levels above, hand-written SPICE |
+| `layout/preamp.tcl`, `layout/draw.tcl` | the pre-amplifier's layout, drawn by Magic from the kit's device procedures (`doc/layout.md`); `layout/plot.py` its picture |
 | `benches/*.sp` | one ngspice deck per row group; `benches/inc/frame.spice` holds the electrodes, leads, load and reference |
 | `benches/post/` | measurement code (figures from what a deck wrote), tested by `tests/test_meas.py` |
 | `benches/blocks/` | block benches of the leaf cells |
-| `signoff/subcia.limits.toml`, `signoff/preamp.limits.toml` | the specification's limits (locked copies; the second waits for the pre-amplifier's layout); `signoff/subcia.toml` the implementation's configuration |
+| `signoff/subcia.limits.toml`, `signoff/preamp.limits.toml` | the specification's limits (locked copies); `signoff/subcia.toml` the implementation's configuration; `signoff/preamp.toml` the drawn pre-amplifier's (DRC, LVS, preamp_gain extracted) |
 | `signoff/pending` | every row not met and every part not built, with its reason |
 | `tests/faults/` | planted faults (deliberate test bugs applied to a copy by the sign-off) |
 | `doc/failures.md` | each design failure met: symptom, cause, fix |

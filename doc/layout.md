@@ -78,11 +78,13 @@ layout), tt, each against `--schematic` (schematic pre-amplifier without estimat
 | ac: bw_upper | 18.32 kHz | 18.35 kHz | |
 | ac: hp_corner | 12.42 Hz | 12.42 Hz | |
 | xloop_pm: DDCC1 / DDCC2 / DDCC3 / DDCC4 | 78.2 / 84.6 / 70.7 / 75.8 deg | 78.4 / 102.6 / 70.8 / 76.1 deg | 50.2 s / 20.2 s |
+| cmrr, nominal sample, vcm 0.3 V: cmrr_db / cmrr_off_db | 129.5 / 69.9 dB | 134.5 / 69.3 dB | 87.4 s / 39.8 s |
 
-Commands: `signoff sim signoff/subcia.toml ac --corner tt [--schematic] --out build/sim/...` and the
-same for `xloop_pm`. The extracted netlist (1 221 wiring capacitors) makes these benches 1.8 to 2.5
-times slower; DDCC2's X-loop margin falls from 102.6 to 84.6 deg, the others move by under 0.5 deg.
+Commands: `signoff sim signoff/subcia.toml ac --corner tt [--schematic] --out build/sim/...`, the
+same for `xloop_pm`, and `... cmrr --corner tt --samples 0 --at vcm=0.3 [--schematic]` (the nominal
+sample only: with no mismatch both CMRR figures say little of the row). The extracted netlist
+(1 221 wiring capacitors) makes these benches 1.8 to 2.5 times slower; DDCC2's X-loop margin falls from 102.6 to 84.6 deg, the others move by under 0.5 deg.
 
 Not run on the extracted layout: the mismatch samples (`preamp_gain` has none; the whole
 amplifier's cmrr and outdc rows were not rerun with it), ss_cold and ff_hot of the whole-amplifier
-benches, and every whole-amplifier bench but ac and xloop_pm (and one nominal cmrr run, below).
+benches, and every whole-amplifier bench but ac, xloop_pm and the nominal cmrr run above.
