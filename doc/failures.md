@@ -228,3 +228,10 @@ scale from its file: LVS matches.
 capacitors 1 um apart and 1 um below the channel's tracks (1.34 um needed); a port's spine or a
 net's track with one via only. Fix: each MIM placed in a box 1.2 um larger all round; tracks and
 spines at least 1 um and 0.8 um long.
+
+**More mismatch samples without an operating point with the extracted pre-amplifier: 5 of 20 at tt,
+vcm 0.3 V, against 2 of 20 on the schematic** (`signoff sim signoff/subcia.toml cmrr --corner tt
+--samples 20 --at vcm=0.3 -j 2`, with and without `--schematic`). Cause not established: the
+extracted netlist holds every finger as its own device, so the same seed gives other draws, and the
+two sets of failing samples do not overlap; the operating-point failures under mismatch are the
+open CMRR fault of the whole amplifier (above), which the layout does not touch. Not fixed.

@@ -85,6 +85,14 @@ same for `xloop_pm`, and `... cmrr --corner tt --samples 0 --at vcm=0.3 [--schem
 sample only: with no mismatch both CMRR figures say little of the row). The extracted netlist
 (1 221 wiring capacitors) makes these benches 1.8 to 2.5 times slower; DDCC2's X-loop margin falls from 102.6 to 84.6 deg, the others move by under 0.5 deg.
 
-Not run on the extracted layout: the mismatch samples (`preamp_gain` has none; the whole
-amplifier's cmrr and outdc rows were not rerun with it), ss_cold and ff_hot of the whole-amplifier
+CMRR under mismatch, tt, vcm 0.3 V, 20 fixed-seed samples (`signoff sim signoff/subcia.toml cmrr
+--corner tt --samples 20 --at vcm=0.3 -j 2 [--schematic]`): extracted, 5 of 20 samples give no
+operating point (samples 4, 10, 11, 12, 17) and the other 15 give cmrr_db 73.4-91.9 dB and
+cmrr_off_db at least 64.7 dB (13 min 44 s); schematic (no wire loads), 2 of 20 give no operating point
+(samples 7, 8), the rest cmrr_db at least 66.1 dB and cmrr_off_db at least 64.9 dB (7 min 36 s). The
+samples do not correspond one to one: the extracted netlist has each finger as its own device, so
+each draws its own mismatch. The locked row cmrr_50hz stays open either way (`signoff/pending`).
+
+Not run on the extracted layout: mismatch beyond the cmrr run above (`preamp_gain` has no samples;
+outdc, and cmrr at vcm 0.7 V and at the other corners, were not rerun), ss_cold and ff_hot of the whole-amplifier
 benches, and every whole-amplifier bench but ac, xloop_pm and the nominal cmrr run above.
