@@ -18,16 +18,17 @@ T {VCNF diode: long L sets the
 fold-node Vds ~0.2 V (sink
 saturated)} 290 170 0 0 0.2 0.2 {}
 T {VCNZ branch source: W=1 (71 nA
-at tt) with MNZ's L=16 lifts
-VCNZ to ~0.6 V} 550 -280 0 0 0.2 0.2 {}
-T {VCNZ diode: MXN/MZN Vds 0.19 V
-quiescent at tt, ~0.15 V
-sinking 1.1 uA (saturated, ~6
-UT)} 550 170 0 0 0.2 0.2 {}
+at tt), the floor of VCNZ's
+current when the pull-down is off} 550 -280 0 0 0.2 0.2 {}
+T {VCNZ diode, lvt W/L 1/14: at
+MB3's current plus 1/20 of the
+pull-down current (MRNN) it
+splits the 0.23 V at X between
+MXN and MXNC at every current} 550 170 0 0 0.2 0.2 {}
 T {VABN stack source, one unit
 finger} 810 -280 0 0 0.2 0.2 {}
 T {replica of MABN} 810 70 0 0 0.2 0.2 {}
-T {replica of MXN} 810 260 0 0 0.2 0.2 {}
+T {replica of MXN, W 14/40} 810 260 0 0 0.2 0.2 {}
 T {start-up leaker: the VBN
 branch's cascode gate VCT is
 made from VBN itself, so the
@@ -56,17 +57,17 @@ fold-mirror Vsd ~0.2 V} 1930 -235 0 0 0.2 0.2 {}
 T {VCP sink (top of two L=20 in
 series: ~1/2 of MNB, 30 nA at tt)} 1930 70 0 0 0.2 0.2 {}
 T {VCP sink (bottom)} 1930 235 0 0 0.2 0.2 {}
-T {VCPZ diode: sets MXP/MZP Vsd,
-94 mV quiescent at tt but down
-to 17 mV in the worst ss_cold
-mismatch sample (L=12 and 16
-tried: no better CMRR,
-operating points lost)} 2190 -235 0 0 0.2 0.2 {}
+T {VCPZ diode, W/L 1/10: at the
+sink current plus 1/10 of the
+pull-up current (MRP) it holds
+MXP/MZP 0.13-0.16 V above Vdsat
+from 70 nA to 4 uA, all corners} 2190 -235 0 0 0.2 0.2 {}
 T {VCPZ sink (top of two L=20 in
 series: ~1/2 of MNB, 30 nA at tt)} 2190 70 0 0 0.2 0.2 {}
 T {VCPZ sink (bottom)} 2190 235 0 0 0.2 0.2 {}
-T {replica of MXP at 1/1.0
-density} 2450 -280 0 0 0.2 0.2 {}
+T {replica of MXP at its
+density: W 1/5 of MXP sets
+the class-AB quiescent point} 2450 -280 0 0 0.2 0.2 {}
 T {replica of MABP} 2450 -85 0 0 0.2 0.2 {}
 T {VABP stack sink, one MNB unit} 2450 235 0 0 0.2 0.2 {}
 T {pair A tail: 11 unit fingers} 2930 -280 0 0 0.2 0.2 {}
@@ -74,11 +75,14 @@ T {tail cascode: wide, low Vsg,
 for headroom at Y=0.7 V
 ss_cold; raises tail impedance
 for CMRR} 2930 -130 0 0 0.2 0.2 {}
-T {pair A +: lvt for headroom
-at Y=0.7 V ss; W/L 20 near
-weak inversion (gm/Id ~19);
-180 um2 for offset and
-flicker} 2790 40 0 0 0.2 0.2 {}
+T {pair A +: lvt, n-well on VDD:
+the body effect lifts the tail
+~0.25 V, so the pair keeps
+Vds > 0.4 V at Y=0.26 V and its
+offset does not follow the
+common mode; W/L 20 near weak
+inversion; 180 um2 for offset
+and flicker} 2790 40 0 0 0.2 0.2 {}
 T {pair A -} 3030 40 0 0 0.2 0.2 {}
 T {pair B tail: as MTA so that
 gmA = gmB} 3530 -280 0 0 0.2 0.2 {}
@@ -130,27 +134,25 @@ resistor: pole splitting that holds with X unloaded (the
 pre-amplifier's common mode puts no current in R2), so the loop does
 not rest on its load} 4660 -400 0 0 0.2 0.2 {}
 T {X pull-up cascode (VCPZ, shared
-with Z): equal Vds for X and Z
-devices (R1); L=4 against DIBL,
-X and Z drains ~0.6 V apart;
-W=16 keeps W/L 4, so Vsg and XP1
-stay where they were} 5490 -130 0 0 0.2 0.2 {}
+with Z): W/L 16, so its Vsg
+moves little with current;
+MRP-MRN2 track its gate to the
+pull-up current} 5490 -130 0 0 0.2 0.2 {}
 T {X pull-down cascode (VCNZ,
-shared with Z): lvt, wide so X
-works down to 0.23 V sinking 0.9
-uA} 5490 50 0 0 0.2 0.2 {}
-T {X pull-up: W/L 2 lvt: Vsg keeps
-fold-mirror headroom at ff_hot,
-gm when sourcing 0.9 uA} 5490 -280 0 0 0.2 0.2 {}
-T {X pull-down: 100 um2 (nfet
-flicker, R5), W/L 4 weak
-inversion: saturated at Vds ~0.1
-V with 1 uA} 5490 205 0 0 0.2 0.2 {}
+shared with Z): lvt W/L 20, low
+Vgs and Vdsat so X works down
+to 0.23 V sinking ~2 uA} 5490 50 0 0 0.2 0.2 {}
+T {X pull-up: W/L 8 lvt, moderate
+inversion up to ~2 uA: Vdsat
+~0.1 V leaves the cascode room} 5490 -280 0 0 0.2 0.2 {}
+T {X pull-down: 200 um2 (nfet
+flicker, R5), W/L 8: Vdsat
+~60 mV at 2 uA} 5490 205 0 0 0.2 0.2 {}
 T {Z pull-up: copy of MXP, same
 size and Vds} 5830 -280 0 0 0.2 0.2 {}
 T {Z pull-up cascode: as MXPC} 5830 -130 0 0 0.2 0.2 {}
 T {Z pull-down cascode: as MXNC} 5830 90 0 0 0.2 0.2 {}
-T {Z pull-down: copy of MXN, 100
+T {Z pull-down: copy of MXN, 200
 um2 for Z flicker noise} 5830 240 0 0 0.2 0.2 {}
 N 20 -350 20 -440 {}
 N 20 -320 20 -350 {}
@@ -312,8 +314,6 @@ N 2920 -350 2920 -440 {}
 N 2920 -320 2920 -350 {}
 N 2920 -170 3010 -170 {}
 N 2920 -290 2920 -200 {}
-N 2780 0 2780 -30 {}
-N 3020 0 3020 -30 {}
 N 2920 -140 2920 -70 {}
 N 2780 -30 2780 -70 {}
 N 2780 -70 2920 -70 {}
@@ -325,8 +325,6 @@ N 3520 -350 3520 -440 {}
 N 3520 -320 3520 -350 {}
 N 3520 -170 3610 -170 {}
 N 3520 -290 3520 -200 {}
-N 3380 0 3380 -30 {}
-N 3620 0 3620 -30 {}
 N 3520 -140 3520 -70 {}
 N 3380 -30 3380 -70 {}
 N 3380 -70 3520 -70 {}
@@ -487,7 +485,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1380 320 0 0 {name=MNB L=20 W=0.5 nf=1 mult=1 mod
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -320 0 0 {name=MB2 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 260 320 0 0 {name=MNF L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -320 0 0 {name=MB3 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 320 0 0 {name=MNZ L=16 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 320 0 0 {name=MNZ L=6 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 170 0 0 {name=MNCP L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MNCPB L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -320 0 0 {name=MPC L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -496,13 +494,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1640 320 0 0 {name=MNCTB L=20 W=0.5 nf=1 mult=1 m
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -320 0 0 {name=MPT L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 170 0 0 {name=MNCZ L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 320 0 0 {name=MNCZB L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -320 0 0 {name=MPZ L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 -320 0 0 {name=MPZ L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 320 0 0 {name=MNAB L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 -320 0 0 {name=MDP1 L=2.5 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 -320 0 0 {name=MDP1 L=2.5 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 -170 0 0 {name=MDP2 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -320 0 0 {name=MB4 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 170 0 0 {name=MDN2 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 320 0 0 {name=MDN1 L=5 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 320 0 0 {name=MDN1 L=5 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 0 0 0 {name=M1 L=3 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 0 0 1 {name=M2 L=3 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 0 0 0 {name=M3 L=3 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -517,14 +515,14 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -320 0 0 {name=M8 L=4 W=4 nf=1 mult=1 mo
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -170 0 0 {name=M10 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 0 0 0 {name=MABP L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4440 0 0 0 {name=MABN L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 -320 0 0 {name=MXP L=2.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 -170 0 0 {name=MXPC L=4 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5460 320 0 0 {name=MXN L=5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5460 170 0 0 {name=MXNC L=2 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -320 0 0 {name=MZP L=2.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -170 0 0 {name=MZPC L=4 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 320 0 0 {name=MZN L=5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 170 0 0 {name=MZNC L=2 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 -320 0 0 {name=MXP L=2.5 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5460 -170 0 0 {name=MXPC L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5460 320 0 0 {name=MXN L=5 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5460 170 0 0 {name=MXNC L=2 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -320 0 0 {name=MZP L=2.5 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -170 0 0 {name=MZPC L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 320 0 0 {name=MZN L=5 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 170 0 0 {name=MZNC L=2 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 0 0 0 {name=CGG model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5080 150 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5080 -150 2 1 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
@@ -753,3 +751,81 @@ N 2080 800 2080 770 {}
 C {lab_pin.sym} 2080 830 0 1 {name=l109 sig_type=std_logic lab=VABP}
 T {MHAP: holds VABP at VDD, so
 MABP stays off} 2090 845 0 0 0.2 0.2 {}
+N 2780 0 2840 0 {}
+C {lab_pin.sym} 2840 0 0 1 {name=lw2780 sig_type=std_logic lab=VDD}
+N 3020 0 2960 0 {}
+C {lab_pin.sym} 2960 0 0 0 {name=lw3020 sig_type=std_logic lab=VDD}
+N 3380 0 3440 0 {}
+C {lab_pin.sym} 3440 0 0 1 {name=lw3380 sig_type=std_logic lab=VDD}
+N 3620 0 3560 0 {}
+C {lab_pin.sym} 3560 0 0 0 {name=lw3620 sig_type=std_logic lab=VDD}
+N 6000 -440 6160 -440 {}
+N 6000 440 6160 440 {}
+N 6160 -440 6400 -440 {}
+N 6160 440 6400 440 {}
+N 6400 -440 6640 -440 {}
+N 6400 440 6640 440 {}
+N 6640 -440 6880 -440 {}
+N 6640 440 6880 440 {}
+N 6880 -440 6960 -440 {}
+N 6880 440 6960 440 {}
+T {Cascode biases that track the output current} 6080 -520 0 0 0.45 0.45 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6140 -320 0 0 {name=MRP L=2.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 6160 -440 6160 -350 {}
+N 6160 -320 6160 -350 {}
+N 6060 -320 6120 -320 {}
+C {lab_pin.sym} 6060 -320 0 0 {name=lt1 sig_type=std_logic lab=GP}
+N 6160 -290 6160 260 {}
+N 6160 260 6160 290 {}
+T {MRP: replica of MXP at 1/10
+(W=2): 1/10 of the pull-up
+current into VCPZ's branch} 6190 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6140 320 0 0 {name=MRN L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 6160 350 6160 440 {}
+N 6160 320 6160 350 {}
+N 6120 320 6100 320 {}
+N 6100 320 6100 260 {}
+N 6100 260 6160 260 {}
+T {MRN: diode, L=8 for
+matching with MRN2} 6190 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6380 320 0 0 {name=MRN2 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 6400 350 6400 440 {}
+N 6400 320 6400 350 {}
+N 6160 260 6300 260 {}
+N 6300 260 6300 320 {}
+N 6300 320 6360 320 {}
+N 6400 290 6400 200 {}
+N 6400 200 6460 200 {}
+C {lab_pin.sym} 6460 200 0 1 {name=lt2 sig_type=std_logic lab=VCPZ}
+T {MRN2: adds MRP's current to
+VCPZ's sink, so VCPZ follows
+the pull-up current} 6430 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6620 320 0 0 {name=MRNN L=5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 6640 350 6640 440 {}
+N 6640 320 6640 350 {}
+N 6540 320 6600 320 {}
+C {lab_pin.sym} 6540 320 0 0 {name=lt3 sig_type=std_logic lab=GN}
+N 6640 290 6640 -260 {}
+N 6640 -260 6640 -290 {}
+T {MRNN: replica of MXN at
+1/20 (W=2): 1/20 of the
+pull-down current} 6670 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6620 -320 0 0 {name=MRPP L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 6640 -440 6640 -350 {}
+N 6640 -320 6640 -350 {}
+N 6600 -320 6580 -320 {}
+N 6580 -320 6580 -260 {}
+N 6580 -260 6640 -260 {}
+T {MRPP: diode} 6670 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6860 -320 0 0 {name=MRPP2 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 6880 -440 6880 -350 {}
+N 6880 -320 6880 -350 {}
+N 6640 -260 6780 -260 {}
+N 6780 -260 6780 -320 {}
+N 6780 -320 6840 -320 {}
+N 6880 -290 6880 -200 {}
+N 6880 -200 6940 -200 {}
+C {lab_pin.sym} 6940 -200 0 1 {name=lt4 sig_type=std_logic lab=VCNZ}
+T {MRPP2: adds MRNN's current
+to VCNZ's source, so VCNZ
+follows the pull-down current} 6910 -280 0 0 0.2 0.2 {}
