@@ -20,7 +20,7 @@ saturated)} 290 170 0 0 0.2 0.2 {}
 T {VCNZ branch source: W=1 (71 nA
 at tt), the floor of VCNZ's
 current when the pull-down is off} 550 -280 0 0 0.2 0.2 {}
-T {VCNZ diode, lvt W/L 1/14: at
+T {VCNZ diode, lvt W/L 1/10: at
 MB3's current plus 1/20 of the
 pull-down current (MRNN) it
 splits the 0.23 V at X between
@@ -485,7 +485,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1380 320 0 0 {name=MNB L=20 W=0.5 nf=1 mult=1 mod
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -320 0 0 {name=MB2 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 260 320 0 0 {name=MNF L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -320 0 0 {name=MB3 L=2 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 320 0 0 {name=MNZ L=6 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 320 0 0 {name=MNZ L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 170 0 0 {name=MNCP L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MNCPB L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -320 0 0 {name=MPC L=16 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
