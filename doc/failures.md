@@ -123,6 +123,42 @@ with the class-AB quiescent point under mismatch. A next try is a VCPZ that trac
 own current (a replica of MXP with its cascode, in the way VABP's stack replicates MABP), so the
 copies keep ~0.1 V at every quiescent point.
 
+**The terms of the common-mode error, and three changes of design.** The cmrr bench splits Acm at the
+worst point of the swing into three terms, each printed as the CMRR it alone would give: `cm_pairs`
+(X1 - X2, the DDCC input pairs), `cm_copies` (the Z copies: VOP - VOM less twice X1 - X2) and
+`cm_stage2` (DDCC3, the servo, VMID), with `vds_margin_mv`, the least Vds - Vdsat of any X or Z copy
+device over the run. On the worst sample of the design above (ff_hot, vcm 0.3 V, sample 3; 59.6 dB,
+with offset 55.6 dB): pairs 62.5 dB, copies 70.6 dB, second stage 126 dB; with -30 mV of offset,
+pairs 56.6 dB. Read from its operating points (`signoff sim` run folders re-run by hand):
+- Pairs: DDCC1's own error moved 1.2 mV/V at vcm 0.34 V but 3.5 mV/V at 0.26 V (6.5 mV/V with
+  -30 mV of offset). The lvt pair's n-well sat on its tail, so at ff_hot the tail was only ~0.21 V
+  above the gates; with the fold nodes at 0.28 V the pair's Vds fell to 0.19 V at the bottom of
+  the range and its offset followed the common mode.
+- Copies: every pull-up copy was in triode (Vsd 6-110 mV against Vdsat 0.1-1.1 V). VCPZ came from
+  a diode at a fixed current, so Vsd(MXP) = Vsg(MPZ) - Vsg(MXPC), and that difference collapsed as the
+  pull-up's current rose: with the class-AB quiescent point under mismatch (0.38 to 0.77 uA in the
+  two DDCCs of that sample) and with offset (1.1 uA).
+
+Three changes of design, each run on the same probe set (`signoff sim` of the cmrr bench on dev
+netlists: samples 1-5 at tt, ss_cold and ff_hot; the mismatch draws follow instance order, so each
+change that adds devices draws new samples):
+1. The input pairs' n-wells on VDD: the body effect lifts the tails ~0.25 V, and on the worst sample
+   the pairs term went from 62.5 to 97 dB. Probe set, vcm 0.3 and 0.7 V: CMRR at least 64.2 dB
+   (ss_cold), with offset 60.7 dB; the copies term now set both; 2 of 30 runs found no operating point.
+2. As 1, with the pull-up copies widened (MXP/MZP W 5 -> 20) and VCPZ tracking the pull-up's own
+   current (MRP, a 1/10 replica of MXP, mirrored by MRN/MRN2 into VCPZ's diode, now L=4), the
+   cascodes MXPC/MZPC at W/L 16; the pull-down copies and their cascodes doubled in width; the
+   class-AB replicas MDP1/MDN1 scaled to keep the quiescent point; MNZ at 0.6/12. Trials on the way
+   (ff_hot, samples 1-3): a 1:20 replica ratio raised the quiescent current and took the offset CMRR
+   from 61.7 to 58.0 dB; with a fixed VCNZ the 0.23 V at the sinking X could not be shared (MNZ 0.42/16:
+   MXNC 3 mV of margin; 0.84/8: MXN 15 mV). Probe set, both vcm: CMRR at least 69.2 dB (ss_cold,
+   vcm 0.7 V), with offset 65.8 dB (ss_cold, vcm 0.3 V: the sinking DDCC's pull-down, 43 mV); 1 of 30
+   runs found no operating point.
+3. As 2, with VCNZ tracking the pull-down's own current as well (MRNN, a 1/20 replica of MXN, mirrored
+   by MRPP/MRPP2 into VCNZ's diode MNZ, lvt 0.42/4; L=6 left MXNC 20-33 mV at ff_hot, L=5 31-42 mV).
+   Probe set at vcm 0.3 V: CMRR at least 76.3 dB, with offset 69.7 dB (ff_hot), least margin 43 mV
+   (MXNC), every run converged. Kept; the whole run's figures are in the README.
+
 **ngspice's transient operating point gave figures that were not an operating point.** Symptom:
 with `optran 0 0 0 100n 10u 0` (or 2u, 100u) the failing samples of attempt 1 "converged", and the Z1
 current read 0.06, 3.2, -2.6 or -1.5 nA depending on the transient's length, where the true value is
