@@ -35,7 +35,7 @@ build/cells/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/preamp_core.gds build/layout/preamp_core.spice
 
-build/layout/preamp_core.gds: layout/preamp.tcl layout/draw.tcl
+build/layout/preamp_core.gds: layout/preamp.tcl layout/draw.tcl build/cells/ddcc.spice
 	@rm -rf build/layout; mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q '^preamp_core: ' build/layout.log && test -s $@ || { tail -20 build/layout.log; exit 1; }

@@ -69,6 +69,26 @@ proc lay::bbox {rects {skip {checkpaint}}} {
 }
 proc lay::ctr {r} { lassign $r a b c d; list [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}] }
 
+# Sizes of a schematic's devices from its SPICE netlist (xschem's, continuation lines joined):
+# instance name without its X -> {type W L nf}, type as the kit's generator names it.
+proc lay::spice_sizes {file} {
+    set f [open $file]; set txt [string map {"\n+" " "} [read $f]]; close $f
+    set out [dict create]
+    foreach line [split $txt \n] {
+        if {![regexp {^X(\S+)\s} $line -> name]} continue
+        set t ""; set w ""; set l ""; set nf 1
+        foreach tok $line {
+            regexp {^sky130_fd_pr__(\S+)$} $tok -> t
+            regexp {^W=(\S+)$} $tok -> w
+            regexp {^L=(\S+)$} $tok -> l
+            regexp {^nf=(\S+)$} $tok -> nf
+        }
+        if {$t ne "" && $w ne "" && $l ne ""} { dict set out $name [list $t $w $l $nf] }
+    }
+    if {![dict size $out]} { error "no devices read from $file" }
+    return $out
+}
+
 # One device cell from the kit's generator, drawn once and reused. Returns the cell name.
 #   mos: columns (diffusion contacts, left to right) and gate pads (top contacts, one a finger)
 #   res: top and bottom heads;  cap: top plate (met4) and bottom plate's met4 tab
@@ -156,7 +176,8 @@ proc lay::ring {kind gw gh} {
 }
 
 # ---- Rows: segments of placements, laid out left to right from x = 0 of their group ----
-#   placement:  {mos TYPE W L NF COLNETS GATENETS}   W is a finger's width; COLNETS left to right
+#   placement:  {mos TYPE W L NF COLNETS GATENETS}   W is a finger's width; COLNETS left to right,
+#                                                    ~NET for a column that gets no wire
 #               {res TYPE W L TOPNET BOTNET}         one resistor unit; top head up, bottom head down
 #               {chain TYPE W L N NETP NETM}         N units in series, joined head to head (met1)
 #               {cap W L TOPNET BOTNET}              MIM; both plates reached on met4
@@ -209,6 +230,8 @@ proc lay::place {group row x pl} {
             }
             item $group $row inst $c $px $py
             foreach cxy [dict get $d cols] net $colnets {
+                # a column named ~NET is joined by the diffusion alone (the inner nodes of a series stack)
+                if {[string index $net 0] eq "~"} continue
                 lassign $cxy cx cy; pin $group $row $net up [+ $px $cx] [+ $py $cy] v1
             }
             foreach gxy [dict get $d pads] net $gatenets {

@@ -4,31 +4,54 @@
 # by hand. Devices come from the kit's own generators (layout/draw.tcl), wiring from this script.
 #
 # Floorplan, bottom to top: R1a/R2/R1b array (row 0, shared), then for each DDCC side by side the
-# NMOS rows (fold sinks, bias sinks, cascodes and class-AB drivers, X/Z pull-downs), the PMOS rows
-# (IB mirror, cascodes, X/Z pull-ups, the two input pairs in their own wells) and the compensation
-# row (MIM capacitors and the nulling resistors). One met3 channel above each row; met4 spines.
+# NMOS rows (fold sinks, bias sinks, cascodes, class-AB drivers and the bias-absent hold's NMOS, X/Z
+# pull-downs with their tracking replica), the PMOS rows (the hold's long pull-up, IB mirror,
+# cascodes, X/Z pull-ups with their tracking replica, the two input pairs) and the compensation row
+# (MIM capacitors and the nulling resistors). One met3 channel above each row; met4 spines.
 # Ports (met4 labels): VDD VSS INP INN VOP VOM VMID IB1 IB2 X1 XS1 X2 XS2.
 
 source [file join [file dirname [info script]] draw.tcl]
+# Device sizes come from the DDCC's schematic netlist (make netlist), so that a size change there is
+# drawn without editing this script; what is placed where, and how it is split and wired, is here.
+set SIZES [lay::spice_sizes build/cells/ddcc.spice]
 file mkdir build/layout
 cd build/layout
 snap internal   ;# 0.005 um grid for every box drawn here (the rcfile sets lambda)
 
 set PORTS {VDD VSS INP INN VOP VOM VMID IB1 IB2 X1 XS1 X2 XS2}
 
-# Nets of one DDCC (cells/ddcc.sch): its ports map to the pre-amplifier's nets, the rest get a prefix.
+# Type, finger width and length of one or more DDCC devices drawn as fingers of one placement: they
+# must agree in the schematic. A finger is the schematic's W/nf, or W/nf/split where a device is
+# drawn with more fingers than the schematic's nf (the input pairs).
+proc sz {names {split 1}} {
+    set out {}
+    foreach name $names {
+        lassign [dict get $::SIZES $name] t w l nf
+        set f [list $t [format %g [expr {double($w) / $nf / $split}]] $l]
+        if {$out ne "" && $f ne $out} { error "$names are drawn as one placement but $name is $f, not $out" }
+        set out $f
+    }
+    return $out
+}
+
+# Nets of one DDCC (cells/ddcc.sch): its ports map to the pre-amplifier's nets, the rest get a prefix
+# (~NET, a column joined by its diffusion only, keeps its ~).
 proc ddcc_rows {pfx portmap} {
     set N [list apply {{pfx portmap n} {
+        if {[string index $n 0] eq "~"} { return ~${pfx}_[string range $n 1 end] }
         if {[dict exists $portmap $n]} { return [dict get $portmap $n] }
         return ${pfx}_$n }} $pfx $portmap]
     # n: map a list of schematic nets
     set n [list apply {{N l} { lmap x $l {{*}$N $x} }} $N]
-    set P pfet_01v8_lvt; set NS nfet_01v8; set NL nfet_01v8_lvt
+    # m: a MOS placement of the named devices (sizes from the schematic), NF fingers, its column and
+    # gate nets in schematic names
+    set m [list apply {{n names nf cols gates {split 1}} {
+        list mos {*}[sz $names $split] $nf [{*}$n $cols] [{*}$n $gates] }} $n]
 
-    # Input pairs: 24 fingers W=5 each (M1..M4 are W=60 nf=6 in the schematic: the same 60 um of
-    # gate at L=3, split in two so that each device has 6 two-finger units). Units share a drain
-    # column between their two fingers; order ABBA ABBA ABBA, so each pair has one centroid.
-    proc pair {n a b tail} {
+    # Input pairs: 24 fingers a pair (M1..M4 are W=60 nf=6 in the schematic: the same 60 um of gate
+    # drawn as 12 fingers W=5 a device, so that each device has 6 two-finger units). Units share a
+    # drain column between their two fingers; order ABBA ABBA ABBA, so each pair has one centroid.
+    proc pair {m names a b tail} {
         # a, b: {drain gate} of the two devices
         set cols {}; set gates {}
         foreach u {0 1 1 0 0 1 1 0 0 1 1 0} {
@@ -36,86 +59,115 @@ proc ddcc_rows {pfx portmap} {
             lappend cols $tail $d; lappend gates $g $g
         }
         lappend cols $tail
-        return [list mos pfet_01v8_lvt 5 3 24 [{*}$n $cols] [{*}$n $gates]]
+        return [{*}$m $names 24 $cols $gates 2]
     }
     set rows {}
-    # 1-4: fold sinks MSA (FA) and MSB (FB), W=7 nf=14 L=20 each as two 7-finger rows, order A B B A
+    # 1-4: fold sinks MSA (FA) and MSB (FB), nf=14 each as two 7-finger rows, order A B B A
     foreach dn {FA FB FB FA} {
         lappend rows [list [list n VSS [list \
-            [list mos $NS 0.5 20 7 [{*}$n [list $dn VSS $dn VSS $dn VSS $dn VSS]] [{*}$n {VBN VBN VBN VBN VBN VBN VBN}]]]]]
+            [{*}$m {MSA MSB} 7 [list $dn VSS $dn VSS $dn VSS $dn VSS] [lrepeat 7 VBN]] ]]]
     }
     # 5: bias sinks. Stacks share diffusion: MNCP over MNCPB, MNCTB under MNCT (one gate VBN); MNB
     lappend rows [list [list n VSS [list \
-        [list mos $NS 0.5 20 4 [{*}$n {VCP net5 VSS net4 VCT}] [{*}$n {VBN VBN VBN VBN}]] \
-        [list mos $NS 0.5 20 1 [{*}$n {net3 VSS}] [{*}$n {VBN}]] ]]]
-    # 6: MNCZ over MNCZB, MNAB; the VCNF and VCNZ diodes MNF, MNZ
+        [{*}$m {MNCP MNCPB MNCT MNCTB} 4 {VCP net5 VSS net4 VCT} {VBN VBN VBN VBN}] \
+        [{*}$m MNB 1 {net3 VSS} VBN] ]]]
+    # 6: MNCZ over MNCZB, MNAB; the VCNF and VCNZ diodes MNF, MNZ; MRN (diode) and MRN2 sharing VSS,
+    # the pull-up tracking replica's mirror onto VCPZ
     lappend rows [list [list n VSS [list \
-        [list mos $NS 0.5 20 3 [{*}$n {VCPZ net6 VSS VABP}] [{*}$n {VBN VBN VBN}]] \
-        [list mos $NS 0.42 16 1 [{*}$n {VCNF VSS}] [{*}$n {VCNF}]] \
-        [list mos $NL 0.42 16 1 [{*}$n {VCNZ VSS}] [{*}$n {VCNZ}]] ]]]
-    # 7: VBN cascode MNBC, class-AB bias MDN2/MDN1, fold cascodes M11/M12 side by side, MABN
+        [{*}$m {MNCZ MNCZB MNAB} 3 {VCPZ net6 VSS VABP} {VBN VBN VBN}] \
+        [{*}$m MNF 1 {VCNF VSS} VCNF] \
+        [{*}$m MNZ 1 {VCNZ VSS} VCNZ] \
+        [{*}$m {MRN MRN2} 2 {net31 VSS VCPZ} {net31 net31}] ]]]
+    # 7: VBN cascode MNBC, class-AB bias MDN2/MDN1 (two fingers around VSS), fold cascodes M11/M12
+    # side by side, MABN; the hold's NMOS: its VBN sense copy MHC (three fingers, HD between VSS),
+    # the switches MHN (GN) and MHAN (VABN) around a shared VSS, the inverter's MHIN
     lappend rows [list [list n VSS [list \
-        [list mos $NL 2.67 2 1 [{*}$n {VBN net3}] [{*}$n {VCNF}]] \
-        [list mos $NL 0.5 1 1 [{*}$n {VABN net1}] [{*}$n {VABN}]] \
-        [list mos $NS 7 5 1 [{*}$n {net1 VSS}] [{*}$n {net1}]] \
-        [list mos $NL 8 2 1 [{*}$n {net13 FA}] [{*}$n {VCNF}]] \
-        [list mos $NL 8 2 1 [{*}$n {FB GN}] [{*}$n {VCNF}]] \
-        [list mos $NL 2 1 1 [{*}$n {GP GN}] [{*}$n {VABN}]] ]]]
-    # 8: X and Z pull-downs interdigitated in one diffusion (MXN/MZN, 4 fingers W=10, A B B A around
-    # shared VSS), then their cascodes MXNC/MZNC as four W=10 fingers A B B A
+        [{*}$m MNBC 1 {VBN net3} VCNF] \
+        [{*}$m MDN2 1 {VABN net1} VABN] \
+        [{*}$m MDN1 2 {net1 VSS net1} {net1 net1}] \
+        [{*}$m M11 1 {net13 FA} VCNF] \
+        [{*}$m M12 1 {FB GN} VCNF] \
+        [{*}$m MABN 1 {GP GN} VABN] \
+        [{*}$m MHC 3 {HD VSS HD VSS} {VBN VBN VBN}] \
+        [{*}$m {MHN MHAN} 2 {GN VSS VABN} {HD HD}] \
+        [{*}$m MHIN 1 {HDB VSS} HD] ]]]
+    # 8: X and Z pull-downs interdigitated in one diffusion (MXN/MZN, 8 fingers A B B A A B B A around
+    # shared VSS) with their tracking replica MRNN beside them, then the cascodes MXNC/MZNC (nf=2 in the
+    # schematic) as four two-finger units X Z Z X of half their finger width, so that the row is no
+    # taller than MXN/MZN; each unit's two fingers around its drain
     lappend rows [list [list n VSS [list \
-        [list mos $NS 10 5 4 [{*}$n {net17 VSS net19 VSS net17}] [{*}$n {GN GN GN GN}]] \
-        [list mos $NL 10 2 1 [{*}$n {X net17}] [{*}$n {VCNZ}]] \
-        [list mos $NL 10 2 1 [{*}$n {Z net19}] [{*}$n {VCNZ}]] \
-        [list mos $NL 10 2 1 [{*}$n {net19 Z}] [{*}$n {VCNZ}]] \
-        [list mos $NL 10 2 1 [{*}$n {net17 X}] [{*}$n {VCNZ}]] ]]]
-    # 9: IB mirror, all gates on IB: MB1, MB3, MB4, tails MTA, MTB either side of the diode MB0, MB2, MST
+        [{*}$m MRNN 1 {net32 VSS} GN] \
+        [{*}$m {MXN MZN} 8 {net17 VSS net19 VSS net17 VSS net19 VSS net17} [lrepeat 8 GN]] \
+        [{*}$m MXNC 2 {net17 X net17} {VCNZ VCNZ} 2] \
+        [{*}$m MZNC 2 {net19 Z net19} {VCNZ VCNZ} 2] \
+        [{*}$m MZNC 2 {net19 Z net19} {VCNZ VCNZ} 2] \
+        [{*}$m MXNC 2 {net17 X net17} {VCNZ VCNZ} 2] ]]]
+    # 9, 10: the hold's pull-up MHU1..MHU12 (gates on VSS), a series stack drawn as two diffusions of
+    # six fingers whose inner nodes are joined by diffusion only; beside the second half, the
+    # inverter's MHIP and the switches MHP (GP), MHAP (VABP) around a shared VDD
+    set hu {}
+    for {set k 1} {$k <= 12} {incr k} { lappend hu MHU$k }
     lappend rows [list [list p VDD [list \
-        [list mos $P 1 2 1 [{*}$n {net2 VDD}] [{*}$n {IB}]] \
-        [list mos $P 1 2 1 [{*}$n {VCNZ VDD}] [{*}$n {IB}]] \
-        [list mos $P 1 2 1 [{*}$n {VABN VDD}] [{*}$n {IB}]] \
-        [list mos $P 1 2 11 [{*}$n {net8 VDD net8 VDD net8 VDD net8 VDD net8 VDD net8 VDD}] [{*}$n [lrepeat 11 IB]]] \
-        [list mos $P 1 2 4 [{*}$n {IB VDD IB VDD IB}] [{*}$n {IB IB IB IB}]] \
-        [list mos $P 1 2 11 [{*}$n {net10 VDD net10 VDD net10 VDD net10 VDD net10 VDD net10 VDD}] [{*}$n [lrepeat 11 IB]]] \
-        [list mos $P 0.42 2 1 [{*}$n {VCNF VDD}] [{*}$n {IB}]] \
-        [list mos $P 0.42 20 1 [{*}$n {VBN VDD}] [{*}$n {IB}]] ]]]
-    # 10: tail cascodes MTAC, MTBC, MB1C; the bias diodes MPC, MPT, MPZ
+        [{*}$m [lrange $hu 0 5] 6 {VDD ~net20 ~net21 ~net22 ~net23 ~net24 net25} [lrepeat 6 VSS]] ]]]
     lappend rows [list [list p VDD [list \
-        [list mos $P 4 1 2 [{*}$n {net9 net8 net9}] [{*}$n {VCT VCT}]] \
-        [list mos $P 4 1 2 [{*}$n {net11 net10 net11}] [{*}$n {VCT VCT}]] \
-        [list mos $P 0.67 1 1 [{*}$n {VBN net2}] [{*}$n {VCT}]] \
-        [list mos $P 0.42 16 1 [{*}$n {VCP VDD}] [{*}$n {VCP}]] \
-        [list mos $P 0.42 16 1 [{*}$n {VCT VDD}] [{*}$n {VCT}]] \
-        [list mos $P 0.42 8 1 [{*}$n {VCPZ VDD}] [{*}$n {VCPZ}]] ]]]
-    # 11: MDP1; fold loads M7/M8 (one diffusion, shared VDD), M9, M10; X and Z pull-ups MXP/MZP
-    # interdigitated (4 fingers W=2.5, A B B A around shared VDD) and their cascodes MXPC/MZPC as four
-    # W=8 fingers A B B A. MDP2 and MABP sit in wells of their own (bodies net7 and GP).
+        [{*}$m [lrange $hu 6 11] 6 {net25 ~net26 ~net27 ~net28 ~net29 ~net30 HD} [lrepeat 6 VSS]] \
+        [{*}$m MHIP 1 {HDB VDD} HD] \
+        [{*}$m {MHP MHAP} 2 {GP VDD VABP} {HDB HDB}] ]]]
+    # 11: IB mirror, all gates on IB: MB1, MB3, MB4, tails MTA and MTB either side of the diode MB0,
+    # MB2, MST
+    lappend rows [list [list p VDD [list \
+        [{*}$m MB1 1 {net2 VDD} IB] \
+        [{*}$m MB3 1 {VCNZ VDD} IB] \
+        [{*}$m MB4 1 {VABN VDD} IB] \
+        [{*}$m MTA 11 {net8 VDD net8 VDD net8 VDD net8 VDD net8 VDD net8 VDD} [lrepeat 11 IB]] \
+        [{*}$m MB0 4 {IB VDD IB VDD IB} {IB IB IB IB}] \
+        [{*}$m MTB 11 {net10 VDD net10 VDD net10 VDD net10 VDD net10 VDD net10 VDD} [lrepeat 11 IB]] \
+        [{*}$m MB2 1 {VCNF VDD} IB] \
+        [{*}$m MST 1 {VBN VDD} IB] ]]]
+    # 12: tail cascodes MTAC, MTBC, MB1C; the bias diodes MPC, MPT, MPZ; MRPP (diode) and MRPP2
+    # sharing VDD, the pull-down tracking replica's mirror onto VCNZ
+    lappend rows [list [list p VDD [list \
+        [{*}$m MTAC 2 {net9 net8 net9} {VCT VCT}] \
+        [{*}$m MTBC 2 {net11 net10 net11} {VCT VCT}] \
+        [{*}$m MB1C 1 {VBN net2} VCT] \
+        [{*}$m MPC 1 {VCP VDD} VCP] \
+        [{*}$m MPT 1 {VCT VDD} VCT] \
+        [{*}$m MPZ 1 {VCPZ VDD} VCPZ] \
+        [{*}$m {MRPP MRPP2} 2 {net32 VDD VCNZ} {net32 net32}] ]]]
+    # 13: MDP1 (two fingers around VDD); fold loads M7/M8 (one diffusion, shared VDD), M9, M10; the
+    # tracking replica MRP beside the X and Z pull-ups MXP/MZP (8 fingers A B B A A B B A around
+    # shared VDD), then their cascodes MXPC/MZPC as four two-finger units X Z Z X, each unit's two
+    # fingers around its drain. MDP2 and MABP sit in wells of their own (bodies net7 and GP).
     lappend rows [list \
         [list p VDD [list \
-            [list mos $P 0.5 2.5 1 [{*}$n {net7 VDD}] [{*}$n {net7}]] \
-            [list mos $P 4 4 2 [{*}$n {net12 VDD net14}] [{*}$n {net13 net13}]] \
-            [list mos $P 4 2 1 [{*}$n {net13 net12}] [{*}$n {VCP}]] \
-            [list mos $P 4 2 1 [{*}$n {GP net14}] [{*}$n {VCP}]] \
-            [list mos $P 2.5 2.5 4 [{*}$n {XP1 VDD net18 VDD XP1}] [{*}$n {GP GP GP GP}]] \
-            [list mos $P 8 4 1 [{*}$n {X XP1}] [{*}$n {VCPZ}]] \
-            [list mos $P 8 4 1 [{*}$n {Z net18}] [{*}$n {VCPZ}]] \
-            [list mos $P 8 4 1 [{*}$n {net18 Z}] [{*}$n {VCPZ}]] \
-            [list mos $P 8 4 1 [{*}$n {XP1 X}] [{*}$n {VCPZ}]] ]] \
-        [list p [{*}$N net7] [list [list mos $P 1 1 1 [{*}$n {VABP net7}] [{*}$n {VABP}]]]] \
-        [list p [{*}$N GP]   [list [list mos $P 4 1 1 [{*}$n {GN GP}] [{*}$n {VABP}]]]] ]
-    # 12, 13: input pairs, each in its own well tied to its tail (bulk = source in the schematic)
-    lappend rows [list [list p [{*}$N net9]  [list [pair $n {FB Y1} {FA Y2} net9]]]]
-    lappend rows [list [list p [{*}$N net11] [list [pair $n {FB Y3} {FA XS} net11]]]]
-    # 14: Miller capacitors CGG (GP-GN), CCN (top net16), CCP (top net15); nulling resistors RZN, RZP
-    # (W=0.35 L=400 each as 20 straight L=20 units in series)
+            [{*}$m MDP1 2 {net7 VDD net7} {net7 net7}] \
+            [{*}$m {M7 M8} 2 {net12 VDD net14} {net13 net13}] \
+            [{*}$m M9 1 {net13 net12} VCP] \
+            [{*}$m M10 1 {GP net14} VCP] \
+            [{*}$m MRP 1 {net31 VDD} GP] \
+            [{*}$m {MXP MZP} 8 {XP1 VDD net18 VDD XP1 VDD net18 VDD XP1} [lrepeat 8 GP]] \
+            [{*}$m MXPC 2 {XP1 X XP1} {VCPZ VCPZ}] \
+            [{*}$m MZPC 2 {net18 Z net18} {VCPZ VCPZ}] \
+            [{*}$m MZPC 2 {net18 Z net18} {VCPZ VCPZ}] \
+            [{*}$m MXPC 2 {XP1 X XP1} {VCPZ VCPZ}] ]] \
+        [list p [{*}$N net7] [list [{*}$m MDP2 1 {VABP net7} VABP]]] \
+        [list p [{*}$N GP]   [list [{*}$m MABP 1 {GN GP} VABP]]] ]
+    # 14, 15: input pairs, each in an n-well of its own tied to VDD (the pairs' bodies)
+    lappend rows [list [list p VDD [list [pair $m {M1 M2} {FB Y1} {FA Y2} net9]]]]
+    lappend rows [list [list p VDD [list [pair $m {M3 M4} {FB Y3} {FA XS} net11]]]]
+    # 16: Miller capacitors CGG (GP-GN), CCN (top net16), CCP (top net15); nulling resistors RZN, RZP,
+    # each as straight L=20 units in series (an even count, L=400: 20 units)
+    lassign [sz {RZN RZP}] rt rw rl
+    set nu [expr {int(round($rl / 20.0))}]
+    set rz [list chain ${rt}_[string map {. p} $rw] $rw 20 $nu]
     lappend rows [list \
         [list - VSS [list \
-            [list cap 12 12 {*}[{*}$n {GP GN}]] \
-            [list cap 25 25 {*}[{*}$n {net16 GN}]] \
-            [list cap 25 25 {*}[{*}$n {net15 GP}]] ]] \
+            [list cap {*}[lrange [sz CGG] 1 2] {*}[{*}$n {GP GN}]] \
+            [list cap {*}[lrange [sz CCN] 1 2] {*}[{*}$n {net16 GN}]] \
+            [list cap {*}[lrange [sz CCP] 1 2] {*}[{*}$n {net15 GP}]] ]] \
         [list n VSS [list \
-            [list chain res_high_po_0p35 0.35 20 20 {*}[{*}$n {net16 X}]] \
-            [list chain res_high_po_0p35 0.35 20 20 {*}[{*}$n {net15 X}]] ]] ]
+            [list {*}$rz {*}[{*}$n {net16 X}]] \
+            [list {*}$rz {*}[{*}$n {net15 X}]] ]] ]
     return $rows
 }
 
@@ -143,7 +195,7 @@ proc rarray {} {
     return [list [list n VSS $pls]]
 }
 
-# ---- Lay out: row 0 the resistor array, rows 1-14 each DDCC ----
+# ---- Lay out: row 0 the resistor array, rows 1-16 each DDCC ----
 set W(g) [lay::row g 0 [rarray]]
 set d1 [ddcc_rows d1 {VDD VDD VSS VSS Y1 INP Y2 INN Y3 INP X X1 XS XS1 Z VOP IB IB1}]
 set d2 [ddcc_rows d2 {VDD VDD VSS VSS Y1 INN Y2 INP Y3 INN X X2 XS XS2 Z VOM IB IB2}]
