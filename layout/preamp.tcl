@@ -205,14 +205,21 @@ foreach grp {d1 d2} rl [list $d1 $d2] {
     foreach segs $rl { set W($grp) [expr {max($W($grp), [lay::row $grp $r $segs])}]; incr r }
 }
 
-# Spines: every port, and every net whose tracks lie in more than one channel. A net of one DDCC
-# has its spine in that DDCC's spine field (left of its rows); the rest in the field at the left.
+# Spines: every port, and every net whose tracks lie in more than one channel. A net that reaches
+# one DDCC only (its own nets, and its ports X, XS, Z, IB, which may also reach the resistor array)
+# has its spine in that DDCC's spine field (left of its rows), so that no track of DDCC2's runs over
+# DDCC1; the nets of both (VDD, VSS, INP, INN) and of the array alone in the field at the left.
 set nc [lay::netchans]
+set reach [dict create]
+foreach p $lay::pins {
+    set grp [lindex $p 6]
+    if {$grp ne "g"} { dict lappend reach [lindex $p 0] $grp }
+}
 set sp [dict create g {} d1 {} d2 {}]
 dict for {net cl} $nc {
     if {[llength $cl] < 2 && [lsearch $PORTS $net] < 0} continue
-    set f [expr {[string match d1_* $net] ? "d1" : [string match d2_* $net] ? "d2" : "g"}]
-    dict lappend sp $f $net
+    set gl [expr {[dict exists $reach $net] ? [lsort -unique [dict get $reach $net]] : {}}]
+    dict lappend sp [expr {[llength $gl] == 1 ? $gl : "g"}] $net
 }
 set x 0.5; set goff [dict create]; set spinex [dict create]
 foreach f {g d1 d2} {
