@@ -63,7 +63,7 @@ corner, sample and common-mode level that the row names. Not met rows stand in `
 | func_thd | <= 1 % | 0.35 % ff_hot vcm 0.7 V; 0.19 % tt | `func` | met |
 | settle | <= 300 ms | 129 ms tt (FAST tied low: the servo at its normal rate) | `settle` | met |
 | iref_absent (project's own) | <= 2 uA, IREF pin open | 0.60 uA ff_hot; 0.45 tt; 0.37 ss_cold (peak 0.68 uA ff_hot, row iref_absent_peak) (*) | `iref_absent` | met |
-| preamp_gain (extracted) | 15.06-16.06 dB | 15.482 dB ff_hot; 15.519 tt; 15.525 ss_cold | `signoff run signoff/preamp.toml` (SIGNOFF PASS) | met |
+| preamp_gain (extracted) | 15.06-16.06 dB | 15.364 dB ff_hot; 15.544 tt; 15.548 ss_cold (current DDCC) | `signoff run signoff/preamp.toml` (SIGNOFF PASS) | met |
 | model_*, logic_*, flow_* | | the model and the settle logic are not built | | pending |
 
 (*) From `signoff sim signoff/subcia.toml iref_absent --corner C` on this design, not yet from a whole
@@ -72,13 +72,16 @@ current and moves start-up to 318 us tt, 507 us ss_cold, 137 us ff_hot (`idd` 14
 `startup`, same runs); the idd and startup rows above are from the whole run before it.
 
 The whole-amplifier figures above are from the schematic run made before the pre-amplifier was
-drawn (with its estimated wire loads); `signoff/subcia.toml` now simulates the extracted
-pre-amplifier, and at tt it gives gain_1k 39.855 dB, bw_upper 18.3 kHz and X-loop margins of
-70.7-84.6 deg (`doc/layout.md`); the other rows were not rerun with it yet.
+drawn (with its estimated wire loads) and before the DDCC's last change; `signoff/subcia.toml` now
+simulates the extracted pre-amplifier, drawn for the current DDCC, and at tt it gives gain_1k
+39.919 dB, bw_upper 18.35 kHz and X-loop margins of 67.9-110.9 deg (`doc/layout.md`). The cmrr
+bench gives no value with it (its device probes need the schematic's names), and at tt the
+schematic's `ac` run and nominal `cmrr` run lose their operating points (`doc/failures.md`); the
+other rows were not rerun with it yet.
 
 ![pre-amplifier layout (GDS from layout/preamp.tcl, not extracted; make layout-png)](doc/preamp_layout.png)
 
-Pre-amplifier, 81 478 um2 (signoff's `preamp_core.area_um2`).
+Pre-amplifier, 90 343 um2 (signoff's `preamp_core.area_um2`).
 
 Design-review runs (R1-R9) and their figures: `doc/design_review.rst`. Design failures met so far,
 with what was tried: `doc/failures.md`.
@@ -86,8 +89,8 @@ with what was tried: `doc/failures.md`.
 ## Set-up and the two commands
 
 The machine needs the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice (45),
-python3 with numpy, GNU make, patch and rsync, and `signoff`, the project's sign-off command
-(`signoff help`). `signoff` judges every row; only a run whose last line is `SIGNOFF PASS` is
+Magic and tclsh (the layout), python3 with numpy, GNU make, patch and rsync, and `signoff`, the
+project's sign-off command (`signoff help`). `signoff` judges every row; only a run whose last line is `SIGNOFF PASS` is
 signed off (`SIGNOFF OPEN` means that all that failed stands in `signoff/pending`).
 
     make typical    # the main job: the whole amplifier at tt, every bench once (nominal sample)

@@ -294,3 +294,46 @@ vcm 0.3 V, against 2 of 20 on the schematic** (`signoff sim signoff/subcia.toml 
 extracted netlist holds every finger as its own device, so the same seed gives other draws, and the
 two sets of failing samples do not overlap; the operating-point failures under mismatch are the
 open CMRR fault of the whole amplifier (above), which the layout does not touch. Not fixed.
+
+### Pre-amplifier layout against the current DDCC
+
+**LVS of the drawn pre-amplifier failed after the DDCC changed** (the layout script as it stood,
+drawn and matched against the current `build/cells/ddcc.spice` with `signoff run ... --only lvs` on a
+copy of signoff/preamp.toml): nfet_01v8 28 in the layout against 42, pfet_01v8 0 against 30,
+pfet_01v8_lvt 58 against 64, 77 nets against 107. Cause: the DDCC gained the bias-absent hold (19
+devices) and the tracking replicas (6), its X and Z copies and several bias devices were resized, and
+the input pairs' bodies moved to VDD; the script held every size as a typed number. Fix: the new
+devices drawn (the hold's twelve-device pull-up as two six-finger rows), the sizes read from the
+schematic's netlist by the script, the pairs' wells on VDD: LVS matches (192 devices, 13 ports).
+
+**X-loop margin of DDCC1 40.8 deg with the extracted pre-amplifier, against 115.8 deg on the
+schematic** (`signoff sim signoff/subcia.toml xloop_pm --corner tt`, with and without `--schematic`;
+the loop's unity gain at 1.42 MHz against 361 kHz). Cause: every port's met4 spine stood in the field
+at the far left, so the met3 tracks of DDCC2's ports ran over the whole width of DDCC1 in its
+channels; the extracted netlist held 22 fF from X2 to DDCC1's class-AB gate GN, 8.3 fF from XS2 and
+4.4 fF from X2 to DDCC1's fold node FA, and 52 fF from X1 to X2: a path from DDCC1's output through
+DDCC2 back into DDCC1's high-impedance nodes, around the break. Fix: a net that reaches one DDCC only
+(its own nets and its ports) has its spine in that DDCC's field; no coupling from one DDCC's ports to
+the other's nets above 0.7 fF is left, DDCC1's margin is 110.9 deg (351 kHz) and DDCC2's 101.2 deg
+(104.3 on the schematic), and the area fell from 92 282 to 90 343 um2.
+
+**The cmrr bench cannot run on the extracted pre-amplifier** (`signoff sim signoff/subcia.toml cmrr
+--corner tt --samples 0 --at vcm=0.3`: "no such device or model name
+m.xdut.xcore.xpre.xd1.xmxp.msky130_fd_pr__pfet_01v8_lvt" and 286 more, the run failed). Cause: the
+bench prints vds_margin_mv from the operating points of DDCC1's and DDCC2's X and Z copy devices,
+named by their schematic hierarchy; the extracted netlist is flat (devices X0, X1, ..., one a
+finger), so none of these names exist once signoff/subcia.toml lists the layout. The analyses
+themselves ran to the end. Not fixed here (benches/cmrr.sp is the bench's, not the layout's): the
+whole sign-off's cmrr rows stay unmeasured with the layout until the bench reads its margins in a way
+that holds for both netlists.
+
+**Operating points lost at tt, with and without the layout** (the runs of `doc/layout.md`'s
+figures): `ac --corner tt --schematic` and `cmrr --corner tt --samples 0 --at vcm=0.3 --schematic`
+(nominal sample) fail their operating points, where the extracted pre-amplifier converges; `cmrr
+--samples 5 --at vcm=0.3 -j 2` loses samples 1 and 5 of 5 with the extracted pre-amplifier (all 5
+with this layout's first cut) and sample 1 on the schematic. Where it fails at the first operating
+point, gmin stepping fails, then source stepping stalls with VDD at 0.03 V. Cause not established:
+the same circuit fails or converges by netlist alone (the extracted netlist draws each finger's
+mismatch on its own and holds the wiring's capacitance). Not fixed: the fragility lies in the DDCC
+and the benches' convergence settings, not in the layout; the nominal schematic `ac` run converged
+with the DDCC that the first layout was drawn for, before the hold (39.852 dB then).
