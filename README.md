@@ -74,10 +74,11 @@ current and moves start-up to 318 us tt, 507 us ss_cold, 137 us ff_hot (`idd` 14
 The whole-amplifier figures above are from the schematic run made before the pre-amplifier was
 drawn (with its estimated wire loads) and before the DDCC's last change; `signoff/subcia.toml` now
 simulates the extracted pre-amplifier, drawn for the current DDCC, and at tt it gives gain_1k
-39.919 dB, bw_upper 18.35 kHz and X-loop margins of 67.9-110.9 deg (`doc/layout.md`). The cmrr
-bench gives no value with it (its device probes need the schematic's names), and at tt the
-schematic's `ac` run and nominal `cmrr` run lose their operating points (`doc/failures.md`); the
-other rows were not rerun with it yet.
+39.919 dB, bw_upper 18.35 kHz and X-loop margins of 48.3-100.6 deg (DDCC1's 48.3 deg read at a
+second lobe of its loop gain that the schematic has within 0.26 dB of 0 dB). The cmrr bench gives
+no value with it (its device probes need the schematic's names), and the schematic's nominal cmrr
+run at tt loses an operating point (`doc/layout.md`, `doc/failures.md`); the other rows were not
+rerun with it yet.
 
 ![pre-amplifier layout (GDS from layout/preamp.tcl, not extracted; make layout-png)](doc/preamp_layout.png)
 

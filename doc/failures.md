@@ -307,15 +307,19 @@ devices drawn (the hold's twelve-device pull-up as two six-finger rows), the siz
 schematic's netlist by the script, the pairs' wells on VDD: LVS matches (192 devices, 13 ports).
 
 **X-loop margin of DDCC1 40.8 deg with the extracted pre-amplifier, against 115.8 deg on the
-schematic** (`signoff sim signoff/subcia.toml xloop_pm --corner tt`, with and without `--schematic`;
-the loop's unity gain at 1.42 MHz against 361 kHz). Cause: every port's met4 spine stood in the field
-at the far left, so the met3 tracks of DDCC2's ports ran over the whole width of DDCC1 in its
-channels; the extracted netlist held 22 fF from X2 to DDCC1's class-AB gate GN, 8.3 fF from XS2 and
-4.4 fF from X2 to DDCC1's fold node FA, and 52 fF from X1 to X2: a path from DDCC1's output through
-DDCC2 back into DDCC1's high-impedance nodes, around the break. Fix: a net that reaches one DDCC only
-(its own nets and its ports) has its spine in that DDCC's field; no coupling from one DDCC's ports to
-the other's nets above 0.7 fF is left, DDCC1's margin is 110.9 deg (351 kHz) and DDCC2's 101.2 deg
-(104.3 on the schematic), and the area fell from 92 282 to 90 343 um2.
+schematic** (`signoff sim signoff/subcia.toml xloop_pm --corner tt`, with and without `--schematic`,
+DDCC with MNZ L=6; the last unity-gain crossing at 1.42 MHz against 361 kHz). Cause, first part:
+every port's met4 spine stood in the field at the far left, so the met3 tracks of DDCC2's ports ran
+over the whole width of DDCC1 in its channels; the extracted netlist held 22 fF from X2 to DDCC1's
+class-AB gate GN, 8.3 fF from XS2 and 4.4 fF from X2 to DDCC1's fold node FA, and 52 fF from X1 to
+X2. Fix: a net that reaches one DDCC only (its own nets and its ports) has its spine in that DDCC's
+field; no coupling from one DDCC's ports to the other's nets above 0.7 fF is left, and DDCC1's
+margin came back to 110.9 deg (DDCC2 101.2 deg; area 92 282 to 90 343 um2). Cause, second part,
+not fixed: DDCC1's loop gain in this bench (30 mV electrode offset) has a second lobe at 1.3-1.8 MHz,
+phase -120 to -130 deg, within 0.45 dB (MNZ L=6) and 0.26 dB (MNZ L=4) of 0 dB on the schematic
+itself. With MNZ L=4 the extracted lobe reaches +0.05 dB and the margin read at the last crossing is
+48.3 deg at 1.36 MHz (the row's 45 deg met, by 3 deg). The lobe, a gain margin under 0.5 dB, is the
+DDCC's (cells/ddcc.sch), not the layout's; the wiring moves it by about 0.3 dB.
 
 **The cmrr bench cannot run on the extracted pre-amplifier** (`signoff sim signoff/subcia.toml cmrr
 --corner tt --samples 0 --at vcm=0.3`: "no such device or model name
@@ -328,12 +332,12 @@ whole sign-off's cmrr rows stay unmeasured with the layout until the bench reads
 that holds for both netlists.
 
 **Operating points lost at tt, with and without the layout** (the runs of `doc/layout.md`'s
-figures): `ac --corner tt --schematic` and `cmrr --corner tt --samples 0 --at vcm=0.3 --schematic`
-(nominal sample) fail their operating points, where the extracted pre-amplifier converges; `cmrr
---samples 5 --at vcm=0.3 -j 2` loses samples 1 and 5 of 5 with the extracted pre-amplifier (all 5
-with this layout's first cut) and sample 1 on the schematic. Where it fails at the first operating
-point, gmin stepping fails, then source stepping stalls with VDD at 0.03 V. Cause not established:
-the same circuit fails or converges by netlist alone (the extracted netlist draws each finger's
-mismatch on its own and holds the wiring's capacitance). Not fixed: the fragility lies in the DDCC
-and the benches' convergence settings, not in the layout; the nominal schematic `ac` run converged
-with the DDCC that the first layout was drawn for, before the hold (39.852 dB then).
+figures): `cmrr --corner tt --samples 0 --at vcm=0.3 --schematic` (nominal sample) fails an
+operating point at the +30 mV offset's swings, where the extracted pre-amplifier converges; `cmrr
+--samples 5 --at vcm=0.3 -j 2` loses samples 1 and 5 of 5 with the extracted pre-amplifier and none
+on the schematic (MNZ L=4; with MNZ L=6 the schematic's `ac` run failed its operating point and so
+did its cmrr sample 1, and all 5 extracted samples failed with this layout's first cut). Where it
+fails at the first operating point, gmin stepping fails, then source stepping stalls with VDD at
+0.03 V. Cause not established: the same circuit fails or converges by netlist alone (the extracted
+netlist draws each finger's mismatch on its own and holds the wiring's capacitance). Not fixed: the
+fragility lies in the DDCC and the benches' convergence settings, not in the layout.

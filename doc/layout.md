@@ -81,22 +81,23 @@ channels and the spines follow from the list.
 
 ## Figures
 
-Runs on this layout (`make layout`, extracted by signoff's Magic flow, capacitance only), with the
-DDCC of `cells/ddcc.sch` as it is now (bias-absent hold, tracking replicas, MNZ L=6):
+Runs on this layout (`make layout`, 2-3 s; extracted by signoff's Magic flow, capacitance only),
+with the DDCC of `cells/ddcc.sch` as it is now (bias-absent hold, tracking replicas, MNZ L=4):
 
 | figure | value | run |
 |---|---|---|
 | area (signoff's `preamp_core.area_um2`) | 90 343 um2 (`make layout` prints 349.5 x 254.5 um) | `signoff run signoff/preamp.toml` |
 | DRC (KLayout, kit deck; Magic, full rules) | 0 errors | same run |
 | LVS (Magic, netgen) | match: 192 devices, 13 ports | same run |
-| wiring capacitance (pex) | 5 393 fF in 1 427 capacitors | same run |
+| wiring capacitance (pex) | 5 391 fF in 1 427 capacitors | same run |
 | preamp_gain, extracted | 15.544 dB tt, 15.548 dB ss_cold, 15.364 dB ff_hot (15.06-16.06) | same run: SIGNOFF PASS |
-| preamp_gain, schematic (no wire loads) | 15.544 dB tt, 15.545 dB ss_cold, 15.417 dB ff_hot | `signoff sim signoff/preamp.toml preamp --corner C --schematic` |
+| preamp_gain, schematic (no wire loads) | 15.544 dB tt, 15.546 dB ss_cold, 15.418 dB ff_hot | `signoff sim signoff/preamp.toml preamp --corner C --schematic` |
 | planted fault, R2 one unit short | caught by lvs (res_high_po 8 against 7) and by preamp_gain (16.26-16.46 dB, all corners) | same run, `faults` |
 
 The area grew from 81 478 um2 with the DDCC before the hold: the hold's pull-up adds two rows, the
 X and Z copies and their cascodes doubled in width. At ff_hot the gain is the lowest because the
-X followers' ratio falls (x_ratio 2.933 extracted, 2.951 schematic, against 2.995 at tt).
+X followers' ratio falls (x_ratio 2.933 extracted, 2.951 schematic, against 2.995 at tt). MNZ's
+move from L=6 to L=4 was drawn by `make layout` with no edit of the script.
 
 The whole amplifier with the extracted pre-amplifier (signoff/subcia.toml lists preamp_core with its
 layout), tt, each against `--schematic` (the schematic pre-amplifier, no estimated wire loads); run
@@ -104,16 +105,23 @@ times are wall-clock on the shared 8-core machine:
 
 | bench | extracted | schematic | run time (extracted / schematic) |
 |---|---|---|---|
-| ac: gain_1k | 39.919 dB | no operating point | 18.4 s / 7.3 s |
-| ac: bw_upper | 18.35 kHz | no operating point | |
-| ac: hp_corner | 12.38 Hz | no operating point | |
-| xloop_pm: DDCC1 / DDCC2 / DDCC3 / DDCC4 | 110.9 / 101.2 / 67.9 / 73.2 deg | 115.8 / 104.3 / 68.1 / 73.7 deg | 53.2 s / 27.4 s |
-| cmrr, 5 mismatch samples, vcm 0.3 V | no value from signoff (the bench's device probes fail, below); by hand: 3 of 5 samples, cmrr_db 85.3-96.8 dB, cmrr_off_db at least 75.1 dB; samples 1 and 5 without an operating point | 4 of 5 samples: cmrr_db 83.0-93.0 dB, cmrr_off_db at least 71.5 dB; sample 1 without an operating point | 143 s / 93 s (-j 2) |
-| cmrr, nominal sample, vcm 0.3 V | by hand: cmrr_db 121.1 dB, cmrr_off_db 77.1 dB | no operating point | 65.0 s / 35.8 s |
+| ac: gain_1k | 39.919 dB | 39.919 dB | 17.9 s / 5.7 s |
+| ac: bw_upper | 18.35 kHz | 18.39 kHz | |
+| ac: hp_corner | 12.38 Hz | 12.38 Hz | |
+| xloop_pm: DDCC1 / DDCC2 / DDCC3 / DDCC4 | 48.3 / 100.6 / 67.8 / 73.2 deg | 115.9 / 103.7 / 68.1 / 73.7 deg | 48.7 s / 23.4 s |
+| cmrr, 5 mismatch samples, vcm 0.3 V | no value from signoff (the bench's device probes fail, below); by hand: 3 of 5 samples, cmrr_db 80.8-96.5 dB, cmrr_off_db at least 75.0 dB; samples 1 and 5 without an operating point | 5 of 5: cmrr_db 80.7-92.9 dB, cmrr_off_db at least 72.1 dB, vds_margin_mv 53.0-61.8 | 180 s / 125 s (-j 2) |
+| cmrr, nominal sample, vcm 0.3 V | by hand: cmrr_db 121.3 dB, cmrr_off_db 78.8 dB | no operating point | 62.9 s / 27.1 s |
 
-Commands: `signoff sim signoff/subcia.toml ac --corner tt [--schematic] --out build/sim/...`, the
+Commands: `signoff sim signoff/subcia.toml ac --corner tt [--schematic] --out build/sim3/...`, the
 same for `xloop_pm`, `... cmrr --corner tt --samples 5 --at vcm=0.3 -j 2 [--schematic]` and
 `... cmrr --corner tt --samples 0 --at vcm=0.3 [--schematic]`.
+
+DDCC1's X-loop margin (48.3 deg extracted against 115.9 deg) is not a layout fault alone: in this
+bench (30 mV electrode offset) DDCC1's loop gain has a second lobe at 1.3-1.8 MHz, phase -120 to
+-130 deg, that comes within 0.26 dB of 0 dB on the schematic; the wiring lifts it by 0.3 dB to
++0.05 dB, so that the last crossing, which the margin is read at, moves from 376 kHz to 1.36 MHz.
+With MNZ L=6 the extracted lobe stayed at -0.17 dB (110.9 deg). The layout cannot give that lobe a
+margin it lacks on the schematic: `doc/failures.md`.
 
 The cmrr bench prints vds_margin_mv from the operating points of DDCC1's and DDCC2's X and Z copy
 devices by their schematic names, which the flat extracted netlist does not have: every extracted
@@ -122,12 +130,9 @@ to the end all the same; the extracted figures above are the bench's own post st
 (`python3 benches/post/figures.py cmrr RUNFOLDER`) run by hand on those folders, and the
 vds_margin_mv that these runs print (1000 mV, the bench's starting value) is no measurement. The
 samples do not correspond one to one: the extracted netlist has each finger as its own device, so
-each draws its own mismatch. The operating points lost (the schematic's ac and nominal cmrr, 1 of 5
-schematic and 2 of 5 extracted cmrr samples) are in `doc/failures.md`; the locked row cmrr_50hz
-stays open (`signoff/pending`).
-
-With the port spines of both DDCCs in the field at the far left (the first cut of this layout),
-DDCC1's X-loop margin was 40.8 deg extracted: `doc/failures.md`.
+each draws its own mismatch. The operating points lost (the schematic's nominal cmrr, 2 of 5
+extracted cmrr samples) are in `doc/failures.md`; the locked row cmrr_50hz stays open
+(`signoff/pending`).
 
 Not run on the extracted layout: ss_cold and ff_hot of the whole-amplifier benches, every
 whole-amplifier bench but ac, xloop_pm and cmrr at tt, and cmrr at vcm 0.7 V.
