@@ -7,6 +7,7 @@
 #   make layout    the pre-amplifier's layout (Magic, layout/preamp.tcl) and its LVS schematic
 #   make layout-png  the layout's picture for the README (doc/preamp_layout.png)
 #   make bypass      design-review run (R7)
+#   make cmrr-terms  the cmrr bench on the schematic with the X and Z copies' Vds margins (outside CI)
 #   make iref-absent the iref_absent rows' bench (R6) at the three corners
 
 PDK_ROOT ?= /opt/pdk
@@ -18,7 +19,7 @@ CONFIG   := signoff/subcia.toml
 SIM      := signoff sim $(CONFIG)
 TT_BENCHES := ac outdc noise idd servo_pm xloop_pm startup cmrr func settle
 
-.PHONY: all setup netlist layout layout-png test unit typical bypass iref-absent clean
+.PHONY: all setup netlist layout layout-png test unit typical bypass iref-absent cmrr-terms clean
 all: netlist layout
 
 netlist: $(NETLISTS)
@@ -72,6 +73,13 @@ typical: setup netlist
 # is the project's rows iref_absent and iref_absent_peak, run here at the three corners.
 bypass: netlist
 	$(SIM) bypass --corner tt | tee build/bypass.log
+
+# The cmrr rows' bench on the schematic with probe=1: beside each CMRR and its terms, vds_margin_mv
+# (the extracted pre-amplifier's devices carry other names, so the sign-off's runs print no margin).
+# 120 runs; the figures go in doc/failures.md.
+cmrr-terms: netlist layout
+	$(SIM) cmrr --schematic --corner tt,ss_cold,ff_hot --samples 20 --at vcm=0.3,0.7 --at probe=1 \
+	  -j $$(nproc) --out build/cmrr_terms | tee build/cmrr_terms.log
 
 iref-absent: netlist
 	@for c in tt ss_cold ff_hot; do $(SIM) iref_absent --corner $$c; done | tee build/iref_absent.log

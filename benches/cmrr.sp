@@ -7,18 +7,21 @@
 * offset, X2 (or X1) sinks 0.9 uA near the bottom of its range, where the Z copy is weakest.
 * Also written, for the post step's split of Acm into its terms: X1 - X2 and VOP - VOM over the
 * common mode, and the stage gains VOP - VOM over X1 - X2 and OUT over VOP - VOM. Printed here: the
-* Z1 output current at each offset (design review R1), and vds_margin_mv, the least Vds - Vdsat of
-* DDCC1's and DDCC2's X and Z copy devices (pull-ups, pull-downs and their cascodes) over all nine
-* operating points.
+* Z1 output current at each offset (design review R1) and, with probe=1 on the schematic only
+* (`make cmrr-terms`; the extracted netlist's devices have other names), vds_margin_mv, the least
+* Vds - Vdsat of DDCC1's and DDCC2's X and Z copy devices (pull-ups, pull-downs and their cascodes)
+* over all nine operating points.
 * Post: benches/post/figures.py cmrr.
 .option num_threads=1
-.param vcm=0.5 voff=0 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0
+.param vcm=0.5 voff=0 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0 probe=0
 .include benches/inc/frame.spice
 vdd  vdd 0 {vdd}
 ven  en  0 {vdd}
 vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
+* probe=1 asks for the device margins (a bench switch, read in .control from this source)
+vprobe prb 0 dc {probe}
 .control
 * Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run
@@ -34,6 +37,7 @@ let dvs[1] = 0.02
 let dvs[2] = -0.02
 let vcm0 = @vcmsrc[dc]
 let vdsm = 1e3
+let probe_on = @vprobe[dc]
 let k = 0
 foreach tag 0 p n
   let vo = offs[k]
@@ -61,13 +65,15 @@ foreach tag 0 p n
       let iz1_na = (v(xdut.xcore.vop) - v(xdut.vmid))/99.5e3*1e9
       echo "iz1_{$tag}_na = $&iz1_na"
     end
-    * Vds - Vdsat of every X and Z copy device of DDCC1 and DDCC2 (their pull-ups, pull-downs and cascodes)
-    foreach dd xd1 xd2
-      foreach dv xmxp.msky130_fd_pr__pfet_01v8_lvt xmzp.msky130_fd_pr__pfet_01v8_lvt xmxpc.msky130_fd_pr__pfet_01v8_lvt xmzpc.msky130_fd_pr__pfet_01v8_lvt xmxn.msky130_fd_pr__nfet_01v8 xmzn.msky130_fd_pr__nfet_01v8 xmxnc.msky130_fd_pr__nfet_01v8_lvt xmznc.msky130_fd_pr__nfet_01v8_lvt
-        let mg = (abs(@m.xdut.xcore.xpre.{$dd}.{$dv}[vds]) - abs(@m.xdut.xcore.xpre.{$dd}.{$dv}[vdsat]))*1e3
-        if mg < vdsm
-          let vdsm = mg
-          set vdsm_at = "$dd $dv offset $tag swing $sw"
+    if probe_on > 0.5
+      * Vds - Vdsat of every X and Z copy device of DDCC1 and DDCC2 (their pull-ups, pull-downs and cascodes)
+      foreach dd xd1 xd2
+        foreach dv xmxp.msky130_fd_pr__pfet_01v8_lvt xmzp.msky130_fd_pr__pfet_01v8_lvt xmxpc.msky130_fd_pr__pfet_01v8_lvt xmzpc.msky130_fd_pr__pfet_01v8_lvt xmxn.msky130_fd_pr__nfet_01v8 xmzn.msky130_fd_pr__nfet_01v8 xmxnc.msky130_fd_pr__nfet_01v8_lvt xmznc.msky130_fd_pr__nfet_01v8_lvt
+          let mg = (abs(@m.xdut.xcore.xpre.{$dd}.{$dv}[vds]) - abs(@m.xdut.xcore.xpre.{$dd}.{$dv}[vdsat]))*1e3
+          if mg < vdsm
+            let vdsm = mg
+            set vdsm_at = "$dd $dv offset $tag swing $sw"
+          end
         end
       end
     end
@@ -103,7 +109,9 @@ foreach tag 0 p n
   end
   let k = k + 1
 end
-echo "vds_margin_mv = $&vdsm"
-echo "least margin at: $vdsm_at"
+if probe_on > 0.5
+  echo "vds_margin_mv = $&vdsm"
+  echo "least margin at: $vdsm_at"
+end
 .endc
 .end
