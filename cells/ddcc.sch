@@ -119,7 +119,10 @@ stacks} 4470 40 0 0 0.2 0.2 {}
 T {ties the class-AB gates at
 high frequency: one
 dominant node whichever
-half conducts} 4720 -100 0 0 0.2 0.2 {}
+half conducts; 20x20 (~0.8 pF)
+for the wider pull-up's gate:
+X1's loop lobe at 1.8 MHz
+-0.3 -> -1.4 dB (tt)} 4720 -100 0 0 0.2 0.2 {}
 T {as CCN, for the pull-up gate} 5180 -165 0 0 0.2 0.2 {}
 T {as RZN} 5180 -75 0 0 0.2 0.2 {}
 T {nulling resistor ~0.4 MOhm,
@@ -523,7 +526,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -320 0 0 {name=MZP L=2.5 W=20 nf=4 mult=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -170 0 0 {name=MZPC L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 320 0 0 {name=MZN L=5 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 170 0 0 {name=MZNC L=2 W=40 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 0 0 0 {name=CGG model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 0 0 0 {name=CGG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5080 150 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5080 -150 2 1 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 5080 60 0 0 {name=RZN W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
