@@ -15,7 +15,8 @@ rbyp byp_s byp 1k
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
-* Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
+* The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
+* dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run
 optran 0 1 1 0 10u 0
 foreach vo 0.002 0.03 -0.03

@@ -20,7 +20,8 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
-* Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
+* The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
+* dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run
 optran 0 1 1 0 10u 0
 option keepopinfo
@@ -87,6 +88,10 @@ foreach tag 0 p n
       alter vdif acmag = 1
       alter vcmsrc acmag = 0
       ac lin 1 50 50
+      if $sim_status <> 0
+        echo "cmrr: operating point failed"
+        quit 1
+      end
       let ad = v(out)/(v(elp) - v(eln))
       let adr = real(ad)
       let adi = imag(ad)

@@ -9,7 +9,8 @@
 * come from signoff/subcia.toml.
 * ngspice's last-resort 'transient op' (10 us of transient, reported as if it were a DC point) is
 * switched off by 'optran' with a zero step, so an operating point that does not converge fails
-* the run instead of printing the unsettled state.
+* the run instead of printing the unsettled state. A run whose operating point is not the working
+* state (VMID more than 50 mV from VDD/2) fails too, as in the cmrr bench.
 .option num_threads=1
 .param vcm=0.5 voff=0.03 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0
 .include benches/inc/frame.spice
@@ -19,7 +20,8 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
-* Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
+* The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
+* dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run
 optran 0 1 1 0 10u 0
 foreach vo 0.03 -0.03
@@ -27,6 +29,12 @@ foreach vo 0.03 -0.03
   op
   if $sim_status <> 0
     echo "outdc: operating point failed"
+    quit 1
+  end
+  * the amplifier's working state, not the latched one (VMID pulled far from VDD/2, servo railed)
+  let vmid_off = abs(v(xdut.vmid) - v(vdd)/2)
+  if vmid_off > 0.05
+    echo "outdc: operating point is not the working state: VMID $&vmid_off V from VDD/2"
     quit 1
   end
   let err = abs(v(out) - v(vdd)/2)*1000

@@ -13,7 +13,8 @@ vinj sns tap dc 0 ac 1
 xdut vdd 0 inp inn out iref en byp clk tap sns x1 x1 x2 x2 x3 x3 vmid vmid subcia_core
 .include netlist/subcia.spice
 .control
-* Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
+* The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
+* dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run
 optran 0 1 1 0 10u 0
 op

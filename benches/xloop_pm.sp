@@ -25,7 +25,8 @@ iinj4 0 xs4 dc 0 ac 0
 xdut vdd 0 inp inn out iref en byp clk tap tap x1 xs1 x2 xs2 x3 xs3 vmid xs4 subcia_core
 .include netlist/subcia.spice
 .control
-* Newton first, then gmin and source stepping; no transient-op fallback (zero step): an operating
+* The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
+* dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run
 optran 0 1 1 0 10u 0
 set wr_singlescale

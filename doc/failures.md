@@ -132,9 +132,56 @@ the benches keep transient op off (a zero step) and a run whose operating point 
 
 **Operating points lost with Newton skipped.** Symptom: a mismatch sample's first operating point
 failed in dynamic gmin stepping and in source stepping, while plain Newton from the initial guess
-converged at once. Cause: the benches' `optran 1 1 1 0 10u 0` set noopiter, which goes straight to
-gmin stepping. Fix: `optran 0 1 1 0 10u 0` in every bench: Newton first, then gmin stepping, then
-source stepping, never a transient.
+converged at once. Taken to be caused by `optran 1 1 1 0 10u 0` setting noopiter, and changed to
+`optran 0 1 1 0 10u 0` in every bench. That reading was backwards (see the next note): ngspice's
+`optran` sets noopiter when its first argument is 0, so every bench since then skips the plain
+Newton attempt and starts with dynamic gmin stepping, then source stepping, never a transient. The
+benches' comments now say so.
+
+**Operating points lost at a fold of gmin stepping (cmrr, outdc; whole run: 5 of 120 cmrr runs).**
+Symptom: `signoff sim signoff/subcia.toml cmrr --corner tt --samples 20 --at vcm=0.3` lost samples
+6, 9, 10 and 15 (mismatch draws since the bias-absent hold); a `dc` sweep of vcmsrc in 0.3 mV steps
+needed gmin stepping at every point and failed at one. What was measured (schematic, tt, copies of
+those run decks under build/, `set ngdebug` for the gmin trace):
+- `optran 0 ...` skips Newton: on a one-transistor deck `optran 0 1 0` starts gmin stepping at once,
+  `optran 1 1 0` does not. With the kit's `ngbehavior=hsa`, ngspice also solves each `dc` point, and
+  the op of each `.ac`, from scratch (no warm start), so "gmin stepping at every point" is how the
+  simulator runs, not a sign of an ill-conditioned solution. Plain Newton from scratch diverges even
+  on one DDCC with ideal sources.
+- At the solution no node floats: rshunt 1e15 -> 1e14 Ohm moved no node by more than 0.6 mV, all of
+  it through FB's intended leakage path (OUT +0.57 mV). Looser vntol, reltol or abstol, 1000
+  iterations, other pivot tolerances or KLU did not help.
+- The gmin trace of a failing op (sample 10, vcm 0.3) shrinks its step to nothing at a fixed shunt,
+  2.6157e-9 S (3.3418e-9 S for sample 9 at vcm 0.32): a turning point. Ops with a fixed rshunt on
+  either side of it (sample 9) show the branch that ends there: X1, X2, VOP, VOM, VMID and X3 at ~1.79 V, OUT
+  at 1.77 V and FB at 0 V, the whole amplifier latched at the top rail; past the fold VMID is
+  0.87 V. The branch exists only with the stepping's large shunts on every node: they pull each
+  class-AB gate GP to ground (pull-ups fully on), hold each DDCC's hold node HD near 0 V (its 45 nA
+  pull-up loses against the shunt, so the bias-absent hold never acts) and leave the pA servo
+  unable to hold FB, so DDCC3 saturates into VMID while DDCC4, its bias partly shunted away, cannot
+  sink it: the latch mechanism of the note above, which the final circuit no longer has. Newton must
+  jump the whole amplifier from the fold to the working branch; whether it lands depends on the
+  sample and even on the last bits of a source (`alter vcmsrc dc = 0.3` failed where 0.2999999 and
+  0.3000001 converged). A second steep stretch follows at 1e-10 to 1e-11 S, where the servo wakes and
+  FB moves from 0 to 0.9 V.
+- Source stepping never rescued a run: it stops at 1.55 % of the supply (28 mV), with Newton
+  swinging 16 uV at the servo's POC node (between XMPO and XMPOC, fA currents, Vds near 0), above
+  the 3.6 uV that reltol and vntol allow there.
+- The hard cases are fixed per sample and offset: of the 9 ops of each sample (offset 0, +30, -30 mV;
+  vcm 0, +20, -20 mV) samples 6, 9, 10 and 15 fail at offset 0 and -30 mV, never at +30 mV; the other
+  16 samples converged in all 144 ops. Failures out of those 36 hard ops: as the benches run, 8;
+  Newton first, 10; gminfactor 3, 4; 30, 9; gmin 1e-15 S, 4; gmin 1e-12 S, 1 (but 0.9 pA into FB,
+  over its 0.1 pA budget); the servo tail kept on through SHORT, 6; 1 GOhm or 10 MOhm from FB to VOM
+  (test only), 8 and 13; RDY's hysteresis switch held off, 8; SHORT gated by EN and BYP but not RDY
+  (test only, not a circuit the product may have), 0.
+- A retry inside the deck (Newton first, then gminfactor 3 and 30) gave every one of the four
+  samples all nine operating points, but the failed first attempt's ngspice error voids the run in
+  `signoff`, as it should, so it was not kept.
+Fix: none yet; both rows stay open with the operating points that fail. The cmrr bench now also
+checks the status of its second `.ac` (differential gain), and the outdc bench checks the working
+state (VMID within 50 mV of VDD/2) as the cmrr bench does. What remains is a circuit whose
+gmin-stepping path has no fold: a defined state, under large shunts, for the DDCCs' class-AB gates
+and for FB, or a SHORT held until the servo's own bias is present, as the DDCC hold senses its own.
 
 ## Measurement code
 
