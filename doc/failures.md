@@ -213,7 +213,9 @@ those run decks under build/, `set ngdebug` for the gmin trace):
 - A retry inside the deck (Newton first, then gminfactor 3 and 30) gave every one of the four
   samples all nine operating points, but the failed first attempt's ngspice error voids the run in
   `signoff`, as it should, so it was not kept.
-Fix: none yet; both rows stay open with the operating points that fail. The cmrr bench now also
+Fix so far: `gminfactor=3` in the sign-off's options (after the DDCC's CMRR changes, cmrr at tt,
+vcm 0.3 V, samples 1-10 on the schematic: 1 run without an operating point against 2 with the
+default 10, same run time); the rows stay open with the operating points that still fail. The cmrr bench now also
 checks the status of its second `.ac` (differential gain), and the outdc bench checks the working
 state (VMID within 50 mV of VDD/2) as the cmrr bench does. What remains is a circuit whose
 gmin-stepping path has no fold: a defined state, under large shunts, for the DDCCs' class-AB gates
