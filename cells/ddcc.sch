@@ -120,15 +120,18 @@ T {ties the class-AB gates at
 high frequency: one
 dominant node whichever
 half conducts; 20x20 (~0.8 pF)
-for the wider pull-up's gate:
-X1's loop lobe at 1.8 MHz
--0.3 -> -1.4 dB (tt)} 4720 -100 0 0 0.2 0.2 {}
+for the wider pull-up's gate} 4720 -100 0 0 0.2 0.2 {}
 T {as CCN, for the pull-up gate} 5180 -165 0 0 0.2 0.2 {}
 T {as RZN} 5180 -75 0 0 0.2 0.2 {}
-T {nulling resistor ~0.4 MOhm,
-above 1/gm of the output
-devices: moves the Miller zero
-into the left half-plane} 5180 40 0 0 0.2 0.2 {}
+T {nulling resistor, L=200 (half
+of the first 400): above 1/gm of
+the output devices, so the Miller
+zero sits in the left half-plane;
+at L=400 Cc let go of the gates
+above ~0.3 MHz and the saturated
+output stage gave a loop-gain
+lobe at 1.3 MHz (0 dB, ss_cold,
+extracted); at 200, monotone} 5180 40 0 0 0.2 0.2 {}
 T {Cc ~1.3 pF: gm of the pairs
 over Cc puts the loop's
 crossing near 0.3-0.7 MHz} 5180 135 0 0 0.2 0.2 {}
@@ -529,8 +532,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 170 0 0 {name=MZNC L=2 W=40 nf=2 mult=1 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 0 0 0 {name=CGG model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5080 150 0 0 {name=CCN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5080 -150 2 1 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 5080 60 0 0 {name=RZN W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 5080 -60 2 1 {name=RZP W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5080 60 0 0 {name=RZN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5080 -60 2 1 {name=RZP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -320 0 0 {name=MST L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 0 0 1 {name=l1 sig_type=std_logic lab=VCNF}
 C {lab_pin.sym} 580 0 0 1 {name=l2 sig_type=std_logic lab=VCNZ}
