@@ -221,6 +221,18 @@ state (VMID within 50 mV of VDD/2) as the cmrr bench does. What remains is a cir
 gmin-stepping path has no fold: a defined state, under large shunts, for the DDCCs' class-AB gates
 and for FB, or a SHORT held until the servo's own bias is present, as the DDCC hold senses its own.
 
+**X-loop lobe at 1.3 MHz after the CMRR changes (DDCC1, 0.0 dB at ss_cold with the extracted
+pre-amplifier; a design review measured 20 deg and ringing at 1.6 MHz after a 50 nA step).** Symptom:
+`xloop_pm` (`signoff sim ... xloop_pm --corner tt,ss_cold,ff_hot`, extracted) read DDCC1 at 102-112
+deg at its main crossing, but the loop gain rose again to -0.01 dB at 1.33 MHz (phase -136 deg).
+Cause: above 1/(2 pi Rz Cc) ~ 0.3 MHz the 0.4 MOhm-class nulling resistor lets go of the class-AB gates,
+and the output stage, now saturated (higher gain than when its pull-up sat in triode), lifted the
+uncompensated response there. Trials (same run, DDCC1 lobe at ss_cold): gate-tie CGG 12 -> 20 um,
+-0.01 dB (kept, 0.8 pF); CGG 32 um, -1.45 dB; Miller caps 25 -> 35 um, +0.01 dB (the main crossing
+fell to 194 kHz, the lobe stayed). Fix: nulling resistors RZN/RZP L 400 -> 200: no lobe, loop gain
+monotone and -5.5 dB or less above 0.6 MHz at all three corners; margins DDCC1-2 87-94 deg, DDCC3
+53 deg (ff_hot), DDCC4 unchanged.
+
 ## Measurement code
 
 **The noise bench listed only resistors among its largest contributors.** Cause: ngspice 45 names a
