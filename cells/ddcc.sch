@@ -599,79 +599,82 @@ C {lab_pin.sym} -120 700 0 0 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -120 1960 0 0 {name=l102 sig_type=std_logic lab=VSS}
 N 220 700 220 750 {}
 N 330 700 330 780 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MHU1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MHU1 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 780 110 780 {}
 N 220 780 330 780 {}
 N 220 810 220 830 {}
 N 110 780 110 860 {}
 N 330 780 330 860 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 860 0 0 {name=MHU2 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 860 0 0 {name=MHU2 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 860 110 860 {}
 N 220 860 330 860 {}
 N 220 890 220 910 {}
 N 110 860 110 940 {}
 N 330 860 330 940 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 940 0 0 {name=MHU3 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 940 0 0 {name=MHU3 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 940 110 940 {}
 N 220 940 330 940 {}
 N 220 970 220 990 {}
 N 110 940 110 1020 {}
 N 330 940 330 1020 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1020 0 0 {name=MHU4 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1020 0 0 {name=MHU4 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1020 110 1020 {}
 N 220 1020 330 1020 {}
 N 220 1050 220 1070 {}
 N 110 1020 110 1100 {}
 N 330 1020 330 1100 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MHU5 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MHU5 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1100 110 1100 {}
 N 220 1100 330 1100 {}
 N 220 1130 220 1150 {}
 N 110 1100 110 1180 {}
 N 330 1100 330 1180 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1180 0 0 {name=MHU6 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1180 0 0 {name=MHU6 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1180 110 1180 {}
 N 220 1180 330 1180 {}
 N 220 1210 220 1230 {}
 N 110 1180 110 1260 {}
 N 330 1180 330 1260 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1260 0 0 {name=MHU7 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1260 0 0 {name=MHU7 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1260 110 1260 {}
 N 220 1260 330 1260 {}
 N 220 1290 220 1310 {}
 N 110 1260 110 1340 {}
 N 330 1260 330 1340 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1340 0 0 {name=MHU8 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1340 0 0 {name=MHU8 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1340 110 1340 {}
 N 220 1340 330 1340 {}
 N 220 1370 220 1390 {}
 N 110 1340 110 1420 {}
 N 330 1340 330 1420 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=MHU9 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=MHU9 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1420 110 1420 {}
 N 220 1420 330 1420 {}
 N 220 1450 220 1470 {}
 N 110 1420 110 1500 {}
 N 330 1420 330 1500 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MHU10 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MHU10 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1500 110 1500 {}
 N 220 1500 330 1500 {}
 N 220 1530 220 1550 {}
 N 110 1500 110 1580 {}
 N 330 1500 330 1580 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1580 0 0 {name=MHU11 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1580 0 0 {name=MHU11 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1580 110 1580 {}
 N 220 1580 330 1580 {}
 N 220 1610 220 1630 {}
 N 110 1580 110 1660 {}
 N 330 1580 330 1660 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1660 0 0 {name=MHU12 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1660 0 0 {name=MHU12 L=20 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 180 1660 110 1660 {}
 N 220 1660 330 1660 {}
 N 110 1660 110 1960 {}
 T {MHU1-MHU12: fixed pull-up, 12 segments
-W=0.42 L=20 (gates at VSS): ~45 nA at
-tt, 25 nA ss_cold, 69 nA ff_hot} 360 752 0 0 0.2 0.2 {}
+W=0.6 L=20 (gates at VSS): ~1.4x the
+45 nA tt, 25 nA ss_cold, 69 nA ff_hot
+read at W=0.42 (scaled, not measured);
+W=0.42 at L=20 fails the kit model's
+check at ss (Pclm not positive)} 360 752 0 0 0.2 0.2 {}
 T {MHU2: segment 2 of 12} 360 850 0 0 0.2 0.2 {}
 T {MHU3: segment 3 of 12} 360 930 0 0 0.2 0.2 {}
 T {MHU4: segment 4 of 12} 360 1010 0 0 0.2 0.2 {}
