@@ -125,3 +125,76 @@ the planned ctrl counts only on CLK and has no other way to end FAST.
 The settle logic is not built (FAST is tied low), so nothing was simulated. The rule for the chip
 (CLK runs for all of EN = 1 or none of it) is in the part's description, ``doc/ctrl.md``, and the
 case stands on the pending list until ctrl and its bench exist.
+
+Review of the changed DDCC (CMRR changes and the bias-absent hold)
+------------------------------------------------------------------
+
+The DDCC of DDCC1-3 changed to close the CMRR rows: input pairs' n-wells on VDD, wider X and Z
+copies, cascode gates VCPZ and VCNZ that track the output stage's own current, and the bias-absent
+hold (``doc/failures.md``). A reviewer who had not worked on it read the changed plan against the
+specification, the architecture's budgets and the earlier review, and ran operating points and
+benches on a scratch clone (``signoff sim`` at the corners named; the extracted pre-amplifier where
+said). Its findings, and where each stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 32 24
+
+   * - n
+     - severity
+     - finding (evidence)
+     - fix or reason for none; the run that covers it
+     - stands
+   * - D1
+     - blocking
+     - X-loop lobe: with the extracted pre-amplifier at ss_cold DDCC1's loop gain rose to +1.1 dB at
+       1.33 MHz (20 deg; a 50 nA step into XS rang at 1.6 MHz); the same bench failed its operating
+       point on the schematic
+     - nulling resistors RZN/RZP L 400 -> 200 (a gate-tie CGG of 20 x 20 um first, which alone left
+       the lobe at -0.01 dB); ``xloop_pm`` extracted at tt, ss_cold, ff_hot: no lobe, loop gain at most
+       -5.5 dB above 0.6 MHz, DDCC1-2 87-94 deg, DDCC3 53 deg (ff_hot)
+     - fixed
+   * - D2
+     - major
+     - operating points more fragile (xloop at ss_cold, the nominal tt cmrr on the schematic, 2 of 5
+       extracted cmrr samples)
+     - ``gminfactor=3`` in the sign-off's options (tt, 10 samples: 1 failure against 2); the cause, a
+       fold on gmin stepping's path through the latched state, is in ``doc/failures.md``; the
+       whole run's count is in ``signoff/pending``
+     - open
+   * - D3
+     - major
+     - the kit's skew corner sf starves the class-AB stage (42 uA whole-amplifier supply at sf 1.8 V;
+       the floating source carries 1-4 nA); already so before the change; the fold current is the
+       difference of 14 NMOS sink units and 11 PMOS tail units
+     - none yet: sf is not one of the specification's corners; a fold current set by a ratio of one
+       device type is the fix named; the crossings table lists the corners that were run
+     - open
+   * - D4
+     - major
+     - with the wells on VDD the pairs' body bias moves 0.33 V over the common-mode range; the kit's
+       mismatch model varies the threshold only, so a body-coefficient mismatch (estimated -67 to
+       -72 dB of conversion) is not in any simulated figure
+     - none yet: a bootstrapped well (tail plus a fixed shift) or a budget line; not simulated
+     - open
+   * - D5
+     - minor
+     - the tracking replicas have no cascode, so their current is unbounded when X rails (21.7 uA
+       for one cell with XS 10 mV off)
+     - none: in the product's states it stays bounded (BYP at +/-30 mV 19.0-19.8 uA; +/-0.3 V
+       electrode overload 32.5-33.1 uA, replicas 3.6 uA of it)
+     - accepted
+   * - D6
+     - minor
+     - matching of the tracking devices (MPZ sigma ~8 mV into VCPZ; replicas at Vds ~1 V against the
+       copies' ~0.15 V, ratio 1/7.6-1/8 for 1/10; replicas at row ends with no dummy)
+     - the sampled margins hold (least Vds - Vdsat 43-66 mV in the probe runs, ``make cmrr-terms``);
+       dummies beside the replicas are a layout item
+     - open (layout)
+   * - D7
+     - minor
+     - the hold's pull-up (pfet W=0.42 L=20) fails the kit model's check at ss (Pclm not positive),
+       hidden by the sign-off's ``ng_nomodcheck``; the hold releases at 8-40 % of the nominal IB
+     - pull-up segments W=0.6: IREF-absent 0.45/0.37/0.61 uA (tt/ss_cold/ff_hot), start-up 317/500/139
+       us, same as before; a slow IREF ramp is not simulated
+     - fixed (release point: open)
