@@ -1,6 +1,7 @@
 * SUBCIA ac: midband gain at 1 kHz, upper -3 dB and servo high-pass corner (servo closed)
 * Whole amplifier on the schematic: 10 kOhm leads, 10 pF load, electrode offset 0, vcm 0.5 V.
-* Post (benches/post/figures.py ac) reads the sweep and prints gain_1k_db, bw_hz, hp_hz.
+* Post (benches/post/figures.py ac) reads the sweep and prints gain_1k_db, bw_hz, hp_hz and
+* hp_peak_db (the largest gain at or below 1 kHz over the 1 kHz gain: the servo loop's peaking).
 .option num_threads=1
 .param vcm=0.5 voff=0 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=1 accm=0
 .include benches/inc/frame.spice

@@ -96,6 +96,64 @@ class AcFigures(unittest.TestCase):
         self.assertAlmostEqual(fig["hp_hz"] / 20.0, 1.0, delta=0.02)
 
 
+class HpPeak(unittest.TestCase):
+    """hp_peak_db: the largest gain at or below 1 kHz minus the 1 kHz gain."""
+
+    f = np.logspace(-1, 6, 281)   # the ac bench's sweep: 0.1 Hz - 1 MHz, 40 points a decade
+
+    def test_one_pole_has_none(self):
+        # A first-order high-pass alone rises monotonically: no peaking at all.
+        s = 1j * self.f
+        g = 100 * (s / 16.0) / (1 + s / 16.0)
+        g = g * np.where(self.f > 3e4, 1e-3, 1.0)        # an upper band edge far above 1 kHz
+        fig = m.ac_figures(self.f, g)
+        self.assertGreaterEqual(fig["hp_peak_db"], 0.0)
+        self.assertLess(fig["hp_peak_db"], 1e-9)
+
+    def band_pass_peak(self, f_lo, f_hi):
+        # |H| of a one-pole band-pass peaks at sqrt(f_lo f_hi); the figure is that over |H(1 kHz)|.
+        mag = lambda f: (f / f_lo) / math.hypot(1, f / f_lo) / math.hypot(1, f / f_hi)
+        return 20 * math.log10(mag(math.sqrt(f_lo * f_hi)) / mag(1e3))
+
+    def test_band_pass_known(self):
+        s = 1j * self.f
+        g = 100 * (s / 16.0) / (1 + s / 16.0) / (1 + s / 19e3)
+        fig = m.ac_figures(self.f, g)
+        want = self.band_pass_peak(16.0, 19e3)
+        self.assertAlmostEqual(want, 0.0058, delta=0.0002)
+        self.assertAlmostEqual(fig["hp_peak_db"], want, delta=0.0002)
+
+    def test_known_peak(self):
+        # Second-order high-pass, f0 = 30 Hz, Q = 1: |H| peaks at Q / sqrt(1 - 1/(4 Q^2)) = 1.1547
+        # (+1.249 dB) near 42 Hz; at 1 kHz |H| = x^2 / sqrt((x^2 - 1)^2 + x^2), x = 1000/30, and the
+        # 20 kHz upper pole takes 1/sqrt(1 + 0.05^2) more there (a millionth at 42 Hz).
+        f0, q = 30.0, 1.0
+        s = 1j * self.f / f0
+        g = 100 * s * s / (s * s + s / q + 1) / (1 + 1j * self.f / 2e4)
+        x = 1e3 / f0
+        h1k = x * x / math.sqrt((x * x - 1) ** 2 + x * x) / math.hypot(1, 0.05)
+        want = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q))) - 20 * math.log10(h1k)
+        fig = m.ac_figures(self.f, g)
+        self.assertAlmostEqual(fig["hp_peak_db"], want, delta=0.01)
+        self.assertAlmostEqual(want, 1.256, delta=0.002)
+
+    def test_largest_of_two_bumps_both_orders(self):
+        # Two bumps below 1 kHz, +0.8 dB and +2.0 dB, in both orders: the larger is taken.
+        lf = np.log10(self.f)
+        for lo, hi in ((0.8, 2.0), (2.0, 0.8)):
+            gdb = 40 + lo * np.exp(-((lf - 1.0) / 0.1) ** 2) + hi * np.exp(-((lf - 2.0) / 0.1) ** 2)
+            gdb = gdb - 60 * (self.f < 3.0) - 60 * (self.f > 3e4)   # band edges for hp_hz and bw_hz
+            fig = m.ac_figures(self.f, 10 ** (gdb / 20))
+            self.assertAlmostEqual(fig["hp_peak_db"], 2.0, delta=0.01)
+
+    def test_peak_above_1k_not_counted(self):
+        # A rise above 1 kHz (before the upper pole) is not high-pass peaking.
+        s = 1j * self.f
+        g = 100 * (s / 16.0) / (1 + s / 16.0) * (1 + s / 2e3) / (1 + s / 5e3) / (1 + s / 8e3)
+        fig = m.ac_figures(self.f, g)
+        self.assertLess(fig["hp_peak_db"], 0.002)
+
+
 class PhaseMargin(unittest.TestCase):
     def two_pole(self, a0, p1, p2):
         f = np.logspace(0, 9, 361)
@@ -296,6 +354,29 @@ class Cli(unittest.TestCase):
         self.assertEqual(r.returncode, 0, r.stderr)
         figs = dict(ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln)
         self.assertAlmostEqual(float(figs["gain_1k_db"]), 40.0, delta=0.05)
+
+    def test_ac_case_peak(self):
+        d = tempfile.mkdtemp()
+        with open(os.path.join(CASES, "ac_one_pole.dat")) as src, \
+                open(os.path.join(d, "ac_gain.dat"), "w") as dst:
+            dst.write(src.read())
+        figs = dict(ln.split(" = ") for ln in self.run_cli("ac", d).stdout.splitlines() if " = " in ln)
+        # The file's band-pass (20 Hz, 15 kHz) peaks at 548 Hz, 0.0094 dB over its 1 kHz gain.
+        self.assertAlmostEqual(float(figs["hp_peak_db"]), HpPeak().band_pass_peak(20.0, 15e3), delta=3e-4)
+
+    def test_ac_garbled_fails(self):
+        # A NaN in the sweep, a row cut short, a sweep that stops below 1 kHz: no figure, exit 1.
+        good = open(os.path.join(CASES, "ac_one_pole.dat")).read().splitlines()
+        bad = [good[:60] + [good[60].replace(good[60].split()[1], "nan")] + good[61:],
+               good[:60] + [" ".join(good[60].split()[:2])] + good[61:],
+               good[:150]]
+        for k, lines in enumerate(bad):
+            d = tempfile.mkdtemp()
+            with open(os.path.join(d, "ac_gain.dat"), "w") as fh:
+                fh.write("\n".join(lines) + "\n")
+            r = self.run_cli("ac", d)
+            self.assertEqual(r.returncode, 1, k)
+            self.assertNotIn("hp_peak_db", r.stdout, k)
 
     def test_missing_input_fails(self):
         for bench in ("ac", "cmrr", "func", "settle", "noise", "startup", "servo_pm", "xloop_pm"):

@@ -30,7 +30,7 @@ def path(d, name):
 def bench_ac(d):
     t = m.load_table(path(d, "ac_gain.dat"), ["gr", "gi"])
     fig = m.ac_figures(t["scale"], t["gr"] + 1j * t["gi"])
-    for k in ("gain_1k_db", "bw_hz", "hp_hz"):
+    for k in ("gain_1k_db", "bw_hz", "hp_hz", "hp_peak_db"):
         out(k, fig[k])
 
 

@@ -93,13 +93,19 @@ def crossing(f, y, level, start, direction):
 
 
 def ac_figures(f, gain, f_mid=1e3):
-    """Midband gain (dB) at f_mid, the upper and lower -3 dB frequencies from it (Hz)."""
+    """Midband gain (dB) at f_mid, the upper and lower -3 dB frequencies from it (Hz), and the
+    high-pass peaking (dB): the largest gain at or below f_mid minus the gain at f_mid."""
+    f = np.asarray(f, float)
     g = db(gain)
     g_mid = value_at(f, g, f_mid)
+    hp = crossing(f, g, g_mid - 3.0, f_mid, -1)
+    below = g[f <= f_mid]
+    peak = max(float(below.max()), g_mid) if len(below) else g_mid
     return {
         "gain_1k_db": g_mid,
         "bw_hz": crossing(f, g, g_mid - 3.0, f_mid, +1),
-        "hp_hz": crossing(f, g, g_mid - 3.0, f_mid, -1),
+        "hp_hz": hp,
+        "hp_peak_db": peak - g_mid,
     }
 
 
