@@ -216,9 +216,6 @@ N 5000 540 5250 540 {}
 N 5250 540 5420 540 {}
 N 5000 540 5000 590 {}
 N 5000 650 5000 700 {}
-N 4880 540 4880 590 {}
-N 4880 650 4880 700 {}
-N 4880 700 5000 700 {}
 N 5250 540 5250 590 {}
 N 5250 650 5250 700 {}
 N 5000 700 5250 700 {}
@@ -339,15 +336,15 @@ N 3960 1200 3980 1200 {}
 N 3960 1480 3980 1480 {}
 N 4020 1390 4160 1390 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 80 0 1 {name=MB L=10 W=240 nf=120 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 80 0 0 {name=MTN L=10 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2490 80 0 1 {name=MTF L=10 W=256 nf=128 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 80 0 0 {name=MTN L=10 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2490 80 0 1 {name=MTF L=10 W=32 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 200 0 0 {name=MTPN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 200 2 0 {name=MTPP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 80 0 0 {name=MTU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 200 0 0 {name=MFPN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 200 2 0 {name=MFPP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 80 0 1 {name=MFU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MBN L=10 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MBN L=10 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 680 0 0 {name=MCN1 L=4 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 340 840 0 1 {name=MCN2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 780 840 0 0 {name=MSN L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -360,13 +357,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MCPA5 L=20 W=0.42 nf=1 mult=1 m
 C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=MCPA6 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 780 560 0 0 {name=MCPA7 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 780 640 0 0 {name=MCPA8 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 380 0 0 {name=MPS L=2.5 W=1600 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 380 0 1 {name=MPR L=2.5 W=1600 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 380 0 0 {name=MPS L=5 W=800 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 380 0 1 {name=MPR L=5 W=800 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 840 0 0 {name=MNS1 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4460 840 0 0 {name=MNS2 L=20 W=50 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4460 700 0 0 {name=MNSC L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 840 0 1 {name=MNR1 L=14.4 W=144 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3730 840 0 0 {name=MNR2 L=14.4 W=144 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 840 0 1 {name=MNR1 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3730 840 0 0 {name=MNR2 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3730 700 0 0 {name=MNRC L=4 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3730 380 0 0 {name=MPDC L=4 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3650 540 0 1 {name=MDJ L=0.5 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -392,11 +389,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 3150 1200 0 0 {name=G2PA L=0.5 W=0.84 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8.sym} 3150 1300 0 0 {name=G2PB L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1480 0 0 {name=I5N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1200 0 0 {name=I5P L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 620 0 0 {name=CS W=30.5 L=30.5 MF=32 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 4880 620 2 0 {name=CS2 W=30.5 L=30.5 MF=32 model=cap_mim_m3_2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 620 0 0 {name=CS W=30.5 L=30.5 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 T {servo: subthreshold OTA integrator. PMOS pair on tail T drives NMOS mirrors NS/NR; the NR copy returns through the PMOS mirror PD/PO, so FB gets 1/4 of the pair difference.
-FB integrates on CS + CS2 (FB to CB); SHORT closes MSW across them and turns both tails off; FAST swaps the normal tail for the 16x tail.
-Mirror poles: a weak-inversion copy's pole over the loop's crossover is ~ CS / (the copy's gate capacitance), and that area is held for offset: CS is 120 pF, so the poles act as one at ~330 Hz, 20x the 16 Hz crossover (servo_pm, tt): peaking <= 0.5 dB.} -300 -200 0 0 0.3 0.3 {}
+FB integrates on CS (FB to CB); SHORT closes MSW across CS and turns both tails off; FAST swaps the normal tail for the 16x tail.} -300 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -120 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -120 920 0 1 {name=p2 lab=VSS}
 C {iopin.sym} 1760 380 0 1 {name=p3 lab=SENSE}
@@ -407,10 +402,9 @@ C {iopin.sym} -20 150 0 1 {name=p7 lab=IB}
 C {iopin.sym} 60 1390 0 1 {name=p8 lab=SHORT}
 C {iopin.sym} 2460 1390 0 1 {name=p9 lab=FAST}
 T {IB diode: 120 fingers 2/10 take the 50 nA; the tails
-are 8 and 128 of the same finger} -300 50 0 0 0.2 0.2 {}
-T {cascode bias current: 8 fingers =
-3.3 nA, half the density of the
-cascodes at the copies' currents} 410 50 0 0 0.2 0.2 {}
+are 1 and 16 of the same finger} -300 50 0 0 0.2 0.2 {}
+T {cascode bias current: 2 fingers =
+0.83 nA} 410 50 0 0 0.2 0.2 {}
 C {lab_wire.sym} 320 400 0 0 {name=l1 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 410 680 0 1 {name=l2 sig_type=std_logic lab=VSS}
 T {VCN top diode: current density of
@@ -469,16 +463,16 @@ T {FAST tail gate pass gate
 C {lab_pin.sym} 3220 80 0 1 {name=l26 sig_type=std_logic lab=EF}
 T {FAST tail off when FAST=0 or SHORT=1} 2900 62 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2270 260 0 0 {name=l27 sig_type=std_logic lab=T}
-T {normal tail: 8 fingers 2/10 =
-1/15 of IB = 3.3 nA; FB gets
-gm ~12 nS with CS's 120 pF} 2080 118 0 0 0.2 0.2 {}
-T {FAST tail: 128 fingers, replaces
+T {normal tail: 1 finger 2/10 =
+1/120 of IB = 417 pA, gm ~1.5
+nS} 2080 118 0 0 0.2 0.2 {}
+T {FAST tail: 16 fingers, replaces
 MTN, so FAST = 16x tail and gm} 2290 118 0 0 0.2 0.2 {}
 T {TAIL SOURCES} 2150 -90 0 0 0.4 0.4 {}
 C {lab_pin.sym} 1910 380 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {input pair, SENSE side: std-Vt PMOS 4000 um2 for offset;
-W/L 640 keeps it in weak inversion at FAST's 27 nA a side,
-with Vsg low enough to leave the tail ~70 mV at ss_cold; n-well on VDD, not on
+W/L 160 keeps it in weak inversion at FAST current and
+the tail in saturation at ss_cold; n-well on VDD, not on
 T: a well on T puts ~60 pF of gate-to-body capacitance
 on the tail node, which EN's VMID step pulled 2 V out of
 range} 1960 350 0 0 0.2 0.2 {}
@@ -487,16 +481,15 @@ T {input pair, REF side: matches MPS} 2400 372 0 0 0.2 0.2 {}
 T {INPUT PAIR (std-Vt PMOS, n-well on VDD)} 1960 470 0 0 0.3 0.3 {}
 C {lab_wire.sym} 1820 600 0 0 {name=l30 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 1710 840 0 0 {name=l31 sig_type=std_logic lab=NS}
-T {SENSE-side diode 1.67 nA: 4000 um2 (offset);
-pole ~50 nS/10 pF ~ 800 Hz} 1930 822 0 0 0.2 0.2 {}
+T {SENSE-side diode 208 pA: 4000 um2 (offset)
+against pole 5 nS/10 pF ~ 5x crossover} 1930 822 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2720 600 0 0 {name=l32 sig_type=std_logic lab=NR}
-T {REF-side diode: W/L 10 as MNS1 (equal Vgs, so
-the pair drains sit equal) on half its area:
-the slow path's first pole 2x up} 2400 822 0 0 0.2 0.2 {}
+T {REF-side diode: matches MNS1, so
+the pair drains sit equal} 2400 822 0 0 0.2 0.2 {}
 T {NMOS MIRRORS} 1960 880 0 0 0.3 0.3 {}
 C {lab_wire.sym} 3750 230 0 0 {name=l33 sig_type=std_logic lab=PDC}
-T {PMOS mirror diode 1.67 nA: 8000 um2 (PMOS Avt 1.7x
-NMOS), pole ~20x crossover; even nf keeps drains
+T {PMOS mirror diode 208 pA: 8000 um2 (PMOS Avt 1.7x
+NMOS), pole ~3x crossover; even nf keeps drains
 inside} 3360 58 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3710 380 0 0 {name=l34 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 3840 380 0 1 {name=l35 sig_type=std_logic lab=VDD}
@@ -508,15 +501,15 @@ C {lab_pin.sym} 3840 700 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {REF-side cascode: 4 copies of MNSC (same density, NRC = NSC;
 4 drain junctions on PD mirror FB's one at 1/4)} 3890 678 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3750 770 0 0 {name=l39 sig_type=std_logic lab=NRC}
-T {REF-side copy 1:1 of MNR1 at 1.67 nA,
-2070 um2: the smallest offset term} 3850 822 0 0 0.2 0.2 {}
+T {REF-side copy 1:1 at 208 pA,
+4000 um2 for offset} 3850 822 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3670 540 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3540 540 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {dummy junctions: 4 n+ terminals like MSW's on FB,
 on the opposite node PD (mirrored 1/4): cancel the
 switch's leakage} 3220 522 0 0 0.2 0.2 {}
 T {PMOS MIRROR AND OUTPUT BRANCH} 3360 -90 0 0 0.4 0.4 {}
-T {PMOS copy: 4 of MPD's 16 fingers = 1/4, 417 pA; drain
+T {PMOS copy: 4 of MPD's 16 fingers = 1/4, 52 pA; drain
 junction 1/4 of MPD's, so their leakages cancel} 4590 58 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4480 230 0 0 {name=l42 sig_type=std_logic lab=POC}
 C {lab_pin.sym} 4440 380 0 0 {name=l43 sig_type=std_logic lab=VCP}
@@ -529,17 +522,15 @@ on FB, L=4 for output resistance} 4620 686 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4480 770 0 0 {name=l47 sig_type=std_logic lab=NSC}
 C {lab_pin.sym} 4440 840 0 0 {name=l48 sig_type=std_logic lab=NS}
 T {SENSE-side copy: 2 of MNS1's 8 fingers =
-1/4, 417 pA} 4580 822 0 0 0.2 0.2 {}
+1/4, 52 pA} 4580 822 0 0 0.2 0.2 {}
 C {lab_wire.sym} 4700 540 0 0 {name=l49 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 5210 620 0 0 {name=l50 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 5340 620 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {SHORT switch: minimum junction on
-FB; Ron 25-260 kohm x 120 pF = 3-32 us} 5240 716 0 0 0.2 0.2 {}
-T {CS: 32 x 30.5 x 30.5 um cap_mim_m3_1, and CS2
-32 of cap_mim_m3_2 stacked on the same footprint
-(29800 um2, over the OTA): 120 pF at 2 fF/um2,
-f_hp = 12 nS/(2 pi 120 pF) = 16 Hz; FB on the
-shared met4 plate between them} 4960 716 0 0 0.2 0.2 {}
+FB; Ron ~20 kohm x CS = 0.3 us} 5240 716 0 0 0.2 0.2 {}
+T {CS: 8 x 30.5 x 30.5 um MIM = 15.0 pF at 2
+fF/um2, f_hp = 1.5 nS/(2 pi 15 pF) = 16 Hz; top
+plate on FB} 4960 716 0 0 0.2 0.2 {}
 T {CS AND SHORT SWITCH} 4960 440 0 0 0.3 0.3 {}
 C {lab_pin.sym} -120 1120 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -120 1560 0 0 {name=l53 sig_type=std_logic lab=VSS}
