@@ -65,6 +65,40 @@ step.
 - **FAST ratio 10-13.6.** Cause: VCM at 0.14 V at ff_hot (copies in triode at 16x) and the pair in
   moderate inversion. Fix: VCM diode W/L 2 (~0.3 V), pair 800/5: 14.3-15.1 (still short of 16).
 
+### High-pass peaking (project's row `hp_peak`, at most 0.5 dB)
+
+**The whole amplifier's gain rises 2.10 dB above its 1 kHz value at 33 Hz (tt), 1.90 dB at ss_cold,
+2.23 dB at ff_hot** (`signoff sim signoff/subcia.toml ac --corner tt`, figure `hp_peak_db`). Cause,
+read from `servo_pm` at tt: past the 16.3 Hz crossover the loop's phase keeps falling (-112 deg at
+crossover, -129 deg at 30 Hz, -146 deg at 50 Hz), as one pole at ~35 Hz would: the OTA's weak-inversion
+mirrors (NS 5000 um2, NR 8000 um2, PD 10000 um2 of gate at 208 pA). A weak-inversion copy's pole over
+the crossover is about CS / (the copy's gate capacitance x (1 + ratio)), whatever the branch current,
+so with the copies' area held for offset only CS raises it. Measured from the tt loop gain: 0.5 dB needs
+that pole about 6x higher (one pole at 12x the crossover gives 0.5 dB on its own). Options weighed:
+
+- A zero: a resistor in series with CS would need 1/(2 pi 40 Hz x 15 pF) = 270 MOhm (840 000 squares
+  of res_high_po), or 33 MOhm at 120 pF; a lead network at SENSE needs 2.7 MOhm with 100 pF. Not tried.
+- A lower crossover alone: the pole-to-crossover ratio does not change when gm falls with the tail
+  current (the mirror poles fall with it), and the high-pass row (5 Hz) leaves at most a factor 2.5.
+- Smaller mirror gate area (tt, `signoff sim benches/blocks/servo.toml servo_dc --samples 20`, input
+  offset sigma 0.215 mV): each group's share of that sigma, read by halving its area with the same
+  seeds, is PD/PO 0.137 mV, NS 0.117 mV, pair 0.114 mV, NR 0.072 mV. Halving NS's area took the peaking
+  to 1.60 dB, NR's or PD's to 1.89 dB (tt); halving all of them would cost ~40 % more offset for a
+  factor 2, against the factor 6 needed, and the offset is already over its 0.15 mV allocation.
+- CS and the OTA's currents together, mirror areas kept (hp corner and offset unchanged), tt:
+  CS x2, x3, x4, x6, x8 gave 1.25, 0.91, 0.71, 0.50, 0.38 dB; at x8 (120 pF: 32 cap_mim_m3_1 and 32
+  cap_mim_m3_2 stacked, 29 800 um2, over the OTA's devices) with the REF-side mirror at W/L 10 on half
+  its area (L=14.4) 0.31 dB tt, 0.27 ss_cold, 0.36 ff_hot; servo_pm 86-87 deg; input offset sigma
+  0.206 mV; junction leakage 0.05-0.4 % of each branch at ff_hot (2.8 % before). With FAST's 16x the
+  tail then left saturation at ss_cold (34 mV, FAST ratio 10.6), mended by the pair at W/L 640 (same
+  area) and 4x the cascode-bias current: ratio 13.4-14.5, FB range -330..+420 mV at ss_cold.
+  Not kept: `outdc` lost operating points (tt 2 of 20 samples, ff_hot 4 of 20; `signoff sim
+  signoff/subcia.toml outdc`), where every sample had converged. The tail at 8x alone loses them
+  (a zero-offset op failed at ff_hot in 5 of 20 samples, 0 of 20 at the old sizes); ngspice's
+  itl1 = 1000 with 50 gmin and source steps did not help, gmin = 1e-15 still lost one of 17.
+Kept: the first-cut sizes; the row stands open in `signoff/pending` at 2.10 dB (tt). Next: find which
+node stalls Newton at 8x (a nodeset on FB, or the cascode-bias densities), then take the x8 variant.
+
 ## Bias, divider, SHORT logic
 
 - **Fatal "Pclm not positive" at ss.** Cause: nfet W 0.42-0.55 at L 8-20 um. Fix: W >= 0.6 at L=20.
