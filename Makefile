@@ -2,7 +2,8 @@
 # Every target builds from source into build/ (never committed).
 #
 #   make setup     installs what is missing on a fresh machine (both commands below run it first)
-#   make typical   the main job: the whole amplifier on the schematic at tt, every bench once
+#   make typical   the main job: the whole amplifier on the schematic at tt, every bench once, in
+#                  parallel (JOBS=N, default every core), ending with one table of rows and limits
 #   make test      netlists, the measurement code's tests, and one short whole-circuit bench
 #   make bypass, make iref-absent   design-review runs (R7, R6)
 
@@ -40,12 +41,17 @@ test: setup netlist unit
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# The whole amplifier at typical, every bench once (mismatch rows at their nominal sample only).
+# The whole amplifier at typical, every bench once (mismatch rows at their nominal sample only):
+# one signoff sim call runs the benches in parallel, JOBS at a time (one ngspice thread each), and
+# leaves spec/table.md and spec/values.csv, from which benches/report/spec_table.py prints one table
+# of every row against its limit with signoff's verdicts. Fails when a row is missed and not pending,
+# or not measured.
+JOBS ?= $(shell nproc)
 typical: setup netlist
-	@mkdir -p build/typical
-	@set -e; for b in $(TT_BENCHES); do \
-	  echo "== $$b"; $(SIM) $$b --corner tt --samples 0 --at vcm=0.5 2>&1 | tee build/typical/$$b.log; \
-	done
+	@rm -rf build/typical build/typical.log
+	@$(SIM) $(TT_BENCHES) --corner tt --samples 0 --at vcm=0.5 -j $(JOBS) --out build/typical >build/typical.log 2>&1; \
+	  cat build/typical.log; echo; \
+	  python3 benches/report/spec_table.py build/typical/spec --config $(CONFIG) --pending signoff/pending
 
 # Design review R7 and R6 at typical (not rows: their figures go in doc/design_review.rst).
 bypass: netlist
