@@ -16,7 +16,7 @@ CONFIG   := signoff/subcia.toml
 SIM      := signoff sim $(CONFIG)
 TT_BENCHES := ac outdc noise idd servo_pm xloop_pm startup cmrr func settle
 
-.PHONY: all setup netlist test unit typical bypass iref-absent clean
+.PHONY: all setup netlist test unit typical crossings bypass iref-absent clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -52,6 +52,20 @@ typical: setup netlist
 	@$(SIM) $(TT_BENCHES) --corner tt --samples 0 --at vcm=0.5 -j $(JOBS) --out build/typical >build/typical.log 2>&1; \
 	  cat build/typical.log; echo; \
 	  python3 benches/report/spec_table.py build/typical/spec --config $(CONFIG) --pending signoff/pending
+
+# Outside CI: each block's shortest bench once at the crossings of benches/blocks/crossings.toml (tt
+# for reference), one signoff sim call a corner; benches/report/crossings_table.py then writes
+# doc/crossings.md from the runs. Fails when a block stops working or misses a budget there.
+CROSS_CONFIG  := benches/blocks/crossings.toml
+CROSS_BENCHES := ddcc_dc ddcc4_loop servo_dc bias_dc refdiv_dc shortlogic_tt
+CROSS_CORNERS := tt ss_cold_rclow ff_hot_lv_rchigh ff_hot_rchigh
+crossings: setup netlist
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for c in $(CROSS_CORNERS); do \
+	  signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c >build/crossings/$$c.log 2>&1; \
+	  cat build/crossings/$$c.log; \
+	done
+	python3 benches/report/crossings_table.py build/crossings --config $(CROSS_CONFIG) --out doc/crossings.md
 
 # Design review R7 and R6 at typical (not rows: their figures go in doc/design_review.rst).
 bypass: netlist
