@@ -57,12 +57,12 @@ typical: setup netlist
 # for reference), one signoff sim call a corner; benches/report/crossings_table.py then writes
 # doc/crossings.md from the runs. Fails when a block stops working or misses a budget there.
 CROSS_CONFIG  := benches/blocks/crossings.toml
-CROSS_BENCHES := ddcc_dc ddcc4_loop servo_dc bias_dc refdiv_dc shortlogic_tt
+CROSS_BENCHES := ddcc_noise ddcc_dc ddcc4_loop servo_leak servo_dc bias_dc refdiv_dc shortlogic_tt
 CROSS_CORNERS := tt ss_cold_rclow ff_hot_lv_rchigh ff_hot_rchigh
 crossings: setup netlist
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for c in $(CROSS_CORNERS); do \
-	  signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$c -j $(JOBS) --out build/crossings/$$c >build/crossings/$$c.log 2>&1; \
+	  signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$c --schematic -j $(JOBS) --out build/crossings/$$c >build/crossings/$$c.log 2>&1; \
 	  cat build/crossings/$$c.log; \
 	done
 	python3 benches/report/crossings_table.py build/crossings --config $(CROSS_CONFIG) --out doc/crossings.md
