@@ -65,6 +65,13 @@ step.
 - **FAST ratio 10-13.6.** Cause: VCM at 0.14 V at ff_hot (copies in triode at 16x) and the pair in
   moderate inversion. Fix: VCM diode W/L 2 (~0.3 V), pair 800/5: 14.3-15.1 (still short of 16).
 
+- **Mirror nodes leak 2.7-2.8 % of their branch current at 70 C (budget 1 %, design review R3).**
+  Symptom: `servo_leak` at ff_hot (`signoff sim benches/blocks/servo.toml servo_leak --corner ff_hot
+  --schematic`) and at both 70 C crossings (`make crossings`): NS 2.67 %, NR 2.67 %, NSC 2.83 %,
+  NRC 2.83 %; FB itself -0.077 pA, inside its 0.1 pA. Cause: the NMOS mirrors' drain junctions
+  (8-finger L=20 devices) against branches of only 52-208 pA. Not fixed; the 8x-current servo below
+  brings them to 0.3-0.4 %.
+
 ### High-pass peaking (project's row `hp_peak`, at most 0.5 dB)
 
 **The whole amplifier's gain rises 2.10 dB above its 1 kHz value at 33 Hz (tt), 1.90 dB at ss_cold,
