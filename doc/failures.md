@@ -102,7 +102,9 @@ that pole about 6x higher (one pole at 12x the crossover gives 0.5 dB on its own
   Not kept: `outdc` lost operating points (tt 2 of 20 samples, ff_hot 4 of 20; `signoff sim
   signoff/subcia.toml outdc`), where every sample had converged. The tail at 8x alone loses them
   (a zero-offset op failed at ff_hot in 5 of 20 samples, 0 of 20 at the old sizes); ngspice's
-  itl1 = 1000 with 50 gmin and source steps did not help, gmin = 1e-15 still lost one of 17.
+  itl1 = 1000 with 50 gmin and source steps did not help, gmin = 1e-15 still lost one of 17. The
+  tail at 2x and at 4x (all else as built) already loses the zero-offset op of the same sample
+  (ff_hot sample 11), so the loss grows with the OTA's current rather than starting at 8x.
 Kept: the first-cut sizes; the row stands open in `signoff/pending` at 2.10 dB (tt). Next: find which
 node stalls Newton at 8x (a nodeset on FB, or the cascode-bias densities), then take the x8 variant.
 
