@@ -83,7 +83,7 @@ one ngspice thread each), and ends with one table of each row against its limit 
 verdict (`benches/report/spec_table.py`; a row missed and not pending, or not measured, fails the
 target). The rows with mismatch samples (cmrr, out_dc) are left out at the nominal sample; their
 figures are in the log above the table. It took 14 min 0 s wall (17 CPU-minutes) with `JOBS=2`
-on the shared 8-core machine (load average 0.5-3.3 from other work during the run), 2026-12-25:
+on the shared 8-core machine (1-minute load average 2.0 at its start, 0.5 at its end), 2026-12-25:
 the 350 ms `settle` record, one ngspice thread of ~13 min, is the critical path, so more cores do
 not shorten it; the other nine benches take ~4 CPU-minutes together.
 
