@@ -2,7 +2,9 @@
 # Every target builds from source into build/ (never committed).
 #
 #   make setup     installs what is missing on a fresh machine (both commands below run it first)
-#   make typical   the main job: the whole amplifier on the schematic at tt, every bench once
+#   make typical   the main job: the whole amplifier at tt, every bench once, in parallel (JOBS=N,
+#                  default every core), ending with one table of rows and limits
+#   make crossings each block's shortest bench at the three crossings (outside CI; doc/crossings.md)
 #   make test      netlists, the layout, the measurement code's tests, and one short whole-circuit bench
 #   make layout    the pre-amplifier's layout (Magic, layout/preamp.tcl) and its LVS schematic
 #   make layout-png  the layout's picture for the README (doc/preamp_layout.png)
@@ -19,7 +21,7 @@ CONFIG   := signoff/subcia.toml
 SIM      := signoff sim $(CONFIG)
 TT_BENCHES := ac outdc noise idd servo_pm xloop_pm startup cmrr func settle
 
-.PHONY: all setup netlist layout layout-png test unit typical bypass iref-absent cmrr-terms clean
+.PHONY: all setup netlist layout layout-png test unit typical crossings bypass iref-absent cmrr-terms clean
 all: netlist layout
 
 netlist: $(NETLISTS)
@@ -62,12 +64,31 @@ test: setup netlist layout unit
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# The whole amplifier at typical, every bench once (mismatch rows at their nominal sample only).
+# The whole amplifier at typical, every bench once (mismatch rows at their nominal sample only):
+# one signoff sim call runs the benches in parallel, JOBS at a time (one ngspice thread each), and
+# leaves spec/table.md and spec/values.csv, from which benches/report/spec_table.py prints one table
+# of every row against its limit with signoff's verdicts. Fails when a row is missed and not pending,
+# or not measured.
+JOBS ?= $(shell nproc)
 typical: setup netlist
-	@mkdir -p build/typical
-	@set -e; for b in $(TT_BENCHES); do \
-	  echo "== $$b"; $(SIM) $$b --corner tt --samples 0 --at vcm=0.5 2>&1 | tee build/typical/$$b.log; \
+	@rm -rf build/typical build/typical.log
+	@$(SIM) $(TT_BENCHES) --corner tt --samples 0 --at vcm=0.5 -j $(JOBS) --out build/typical >build/typical.log 2>&1; \
+	  cat build/typical.log; echo; \
+	  python3 benches/report/spec_table.py build/typical/spec --config $(CONFIG) --pending signoff/pending
+
+# Outside CI: each block's shortest bench once at the crossings of benches/blocks/crossings.toml (tt
+# for reference), one signoff sim call a corner; benches/report/crossings_table.py then writes
+# doc/crossings.md from the runs. Fails when a block stops working or misses a budget there.
+CROSS_CONFIG  := benches/blocks/crossings.toml
+CROSS_BENCHES := ddcc_noise ddcc_dc ddcc4_loop servo_leak servo_dc bias_dc refdiv_dc shortlogic_tt
+CROSS_CORNERS := tt ss_cold_rclow ff_hot_lv_rchigh ff_hot_rchigh
+crossings: setup netlist
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@for c in $(CROSS_CORNERS); do \
+	  signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$c --schematic -j $(JOBS) --out build/crossings/$$c >build/crossings/$$c.log 2>&1; \
+	  cat build/crossings/$$c.log; \
 	done
+	python3 benches/report/crossings_table.py build/crossings --config $(CROSS_CONFIG) --out doc/crossings.md
 
 # Design review R7 at typical (not a row: its figures go in doc/design_review.rst); R6, IREF absent,
 # is the project's rows iref_absent and iref_absent_peak, run here at the three corners.
