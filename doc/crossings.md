@@ -15,8 +15,8 @@ table and operating points); the verdict at each corner is signoff's.
 
 | row | figure | budget | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| ddcc4_pm | `ddcc4_loop.pm_deg` | >= 45 deg | 97.039 | 92.606 | 99.858 | 101.73 |
-| ddcc4_ugf | `ddcc4_loop.ugf_hz` | >= 500000 Hz | **73686 (missed on the schematic)** | **74523 (missed on the schematic)** | **65136 (missed on the schematic)** | **70419 (missed on the schematic)** |
+| ddcc4_pm | `ddcc4_loop.pm_deg` | >= 45 deg | 97.037 | 92.604 | 99.855 | 101.72 |
+| ddcc4_ugf | `ddcc4_loop.ugf_hz` | >= 500000 Hz | **73679 (missed on the schematic)** | **74515 (missed on the schematic)** | **65130 (missed on the schematic)** | **70412 (missed on the schematic)** |
 | servo_gm | `servo_dc.gm_ns` | >= 0.47 and <= 4.7 nS | 1.642 | 1.7147 | 1.4896 | 1.5073 |
 | servo_a0 | `servo_dc.a0_db` | >= 80 dB | 89.007 | 87.424 | 88.236 | 89.221 |
 | servo_fb_lo | `servo_dc.fb_lo_mv` | <= -270 mV | -440 | -360 | -440 | -440 |
@@ -45,48 +45,48 @@ A run marked STOPPED printed an ngspice error or no figure: the block does not w
 
 | figure | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|
-| vn_x_uvrms | 16.92 | 16 | 17.93 | 17.96 |
-| vn_inp_uvrms | 8.466 | 8.007 | 8.984 | 8.995 |
-| n10_nv | 1322 | 1279 | 1347 | 1350 |
-| n1k_nv | 245.1 | 231.4 | 260.6 | 260.9 |
-| n5k_nv | 187.1 | 173.5 | 204.6 | 204.7 |
-| g10 | 1.999 | 1.998 | 1.996 | 1.997 |
+| vn_x_uvrms | 16.37 | 15.66 | 17.23 | 17.07 |
+| vn_inp_uvrms | 8.193 | 7.837 | 8.684 | 8.587 |
+| n10_nv | 1284 | 1256 | 1298 | 1288 |
+| n1k_nv | 237.2 | 226.4 | 250.3 | 247.9 |
+| n5k_nv | 180.6 | 169.5 | 196.2 | 194.2 |
+| g10 | 1.998 | 1.998 | 1.984 | 1.988 |
 
 ### -: `ddcc_dc`
 
 | figure | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|
-| vx_off_mv | -0.4112 | -0.3447 | -0.3615 | -0.4894 |
-| vx_err_mv | 0.4112 | 0.3447 | 0.3615 | 0.4894 |
-| idd_ua | 3.086 | 2.96 | 3.15 | 3.236 |
-| iz_q_na | -6.121 | -5.671 | -4.477 | -6.764 |
-| ix_q_na | -4.096 | -4.146 | -3.041 | -4.116 |
-| g_y1 | 0.9993 | 0.9991 | 0.9982 | 0.9984 |
-| icopy | 0.9964 | 0.9976 | 0.9972 | 0.9952 |
-| g_y3 | 0.9993 | 0.9991 | 0.9982 | 0.9984 |
-| g_y2 | -0.9993 | -0.9991 | -0.9981 | -0.9984 |
-| rx_ohm | 73.77 | 77.75 | 223 | 192.1 |
-| rz_mohm | 193.9 | 199.4 | 210.7 | 181.7 |
-| iz_q_x03_na | -7.333 | -6.803 | -5.713 | -8.353 |
-| iz_q_x07_na | -5.25 | -4.759 | -3.54 | -5.77 |
-| ix_ua | -0.9999..0.9913 | -1.206..1.198 | -0.8433..0.8366 | -0.8444..0.8356 |
-| copy_ratio | 0.9825..1.002 | 0.9845..1.001 | 0.9865..1.001 | 0.9807..1.002 |
-| copy_err_pct | 0.1525..1.751 | 0.1082..1.55 | 0.1067..1.349 | 0.2082..1.931 |
-| ixmin_ua | -0.9006..0.8913 | -1.086..1.077 | -0.7598..0.7515 | -0.7614..0.7502 |
-| ixmax_ua | -0.9003..0.8918 | -1.086..1.077 | -0.759..0.7526 | -0.7603..0.7517 |
-| r1_na_per_v | 15.39..38.12 | 12.43..44.22 | 19.97..34.56 | 22.41..36.32 |
-| err_end_lo_mv | 0.3986..0.5394 | 0.3043..0.4615 | 0.3416..0.6433 | 0.5278..0.803 |
-| err_end_hi_mv | 0.39..0.5335 | 0.2776..0.4394 | 0.2492..0.5509 | 0.4112..0.6848 |
+| vx_off_mv | -0.3881 | -0.3537 | 0.05597 | -0.123 |
+| vx_err_mv | 0.3881 | 0.3537 | 0.05597 | 0.123 |
+| idd_ua | 3.216 | 2.944 | 3.361 | 3.55 |
+| iz_q_na | -4.621 | -4.787 | -0.1271 | -2.025 |
+| ix_q_na | -3.866 | -4.254 | 0.4707 | -1.034 |
+| g_y1 | 0.9992 | 0.9992 | 0.992 | 0.9939 |
+| icopy | 0.9996 | 0.9995 | 0.9998 | 0.9998 |
+| g_y3 | 0.9992 | 0.9992 | 0.992 | 0.9939 |
+| g_y2 | -0.9992 | -0.9992 | -0.9919 | -0.9939 |
+| rx_ohm | 79.66 | 68.32 | 965.5 | 729 |
+| rz_mohm | 527.2 | 576 | 516 | 495.7 |
+| iz_q_x03_na | -4.756 | -4.758 | 0.1703 | -1.968 |
+| iz_q_x07_na | -3.875 | -3.732 | 1.227 | -0.9336 |
+| ix_ua | -0.9996..0.992 | -1.206..1.198 | -0.8358..0.8383 | -0.8381..0.8374 |
+| copy_ratio | 0.9982..1.001 | 0.9986..1.001 | 0.9985..1.001 | 0.9979..1.002 |
+| copy_err_pct | 0.1184..0.1802 | 0.07792..0.1434 | 0.09287..0.1547 | 0.167..0.2105 |
+| ixmin_ua | -0.9..0.8924 | -1.086..1.078 | -0.7519..0.7544 | -0.7542..0.7534 |
+| ixmax_ua | -0.8991..0.893 | -1.084..1.08 | -0.7488..0.7554 | -0.7519..0.754 |
+| r1_na_per_v | 4.415..10.93 | 3.503..10.95 | 5.904..12.33 | 6.642..13.14 |
+| err_end_lo_mv | 0.2774..0.3923 | 0.2285..0.3402 | 0.2119..0.8742 | 0.01378..0.5394 |
+| err_end_hi_mv | 0.2487..0.3659 | 0.1215..0.2368 | 0.1871..0.9696 | 0.02687..0.603 |
 
 ### ddcc4: `ddcc4_loop`
 
 | figure | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|
 | ix_ua | -0.7083..0.6903 | -0.7067..0.6916 | -0.706..0.6907 | -0.7089..0.6882 |
-| vx_off_mv | -0.4366..-0.3751 | -0.3802..-0.3034 | -0.4193..-0.2717 | -0.5297..-0.4024 |
-| t0_db | 58.04..63.44 | 55.33..64.16 | 50.21..57.67 | 51.86..58.15 |
-| ugf_hz | 7.369e+04..1.185e+05 | 7.452e+04..1.269e+05 | 6.514e+04..1.045e+05 | 7.042e+04..1.068e+05 |
-| pm_deg | 97.04..103.6 | 92.61..98.25 | 99.86..107.2 | 101.7..108.2 |
+| vx_off_mv | -0.4366..-0.3751 | -0.3802..-0.3034 | -0.4189..-0.2713 | -0.5291..-0.4018 |
+| t0_db | 58.03..63.43 | 55.33..64.16 | 50.21..57.67 | 51.86..58.15 |
+| ugf_hz | 7.368e+04..1.185e+05 | 7.452e+04..1.269e+05 | 6.513e+04..1.045e+05 | 7.041e+04..1.068e+05 |
+| pm_deg | 97.04..103.6 | 92.6..98.25 | 99.86..107.2 | 101.7..108.2 |
 
 ### servo: `servo_leak`
 
@@ -183,10 +183,10 @@ A run marked STOPPED printed an ngspice error or no figure: the block does not w
 
 ## Where a block stops working or misses its budget
 
-- ddcc4_ugf at tt: 73686 Hz, missed on the schematic (budget >= 500000 Hz)
-- ddcc4_ugf at ss_cold_rclow: 74523 Hz, missed on the schematic (budget >= 500000 Hz)
-- ddcc4_ugf at ff_hot_lv_rchigh: 65136 Hz, missed on the schematic (budget >= 500000 Hz)
-- ddcc4_ugf at ff_hot_rchigh: 70419 Hz, missed on the schematic (budget >= 500000 Hz)
+- ddcc4_ugf at tt: 73679 Hz, missed on the schematic (budget >= 500000 Hz)
+- ddcc4_ugf at ss_cold_rclow: 74515 Hz, missed on the schematic (budget >= 500000 Hz)
+- ddcc4_ugf at ff_hot_lv_rchigh: 65130 Hz, missed on the schematic (budget >= 500000 Hz)
+- ddcc4_ugf at ff_hot_rchigh: 70412 Hz, missed on the schematic (budget >= 500000 Hz)
 - servo_leak_ns at ff_hot_lv_rchigh: 2.6787 %, missed on the schematic (budget <= 1 %)
 - servo_leak_ns at ff_hot_rchigh: 2.6736 %, missed on the schematic (budget <= 1 %)
 - servo_leak_nr at ff_hot_lv_rchigh: 2.6787 %, missed on the schematic (budget <= 1 %)
