@@ -156,7 +156,7 @@ proc ddcc_rows {pfx portmap} {
     lappend rows [list [list p VDD [list [pair $m {M1 M2} {FB Y1} {FA Y2} net9]]]]
     lappend rows [list [list p VDD [list [pair $m {M3 M4} {FB Y3} {FA XS} net11]]]]
     # 16: Miller capacitors CGG (GP-GN), CCN (top net16), CCP (top net15); nulling resistors RZN, RZP,
-    # each as straight L=20 units in series (an even count, L=400: 20 units)
+    # each as straight L=20 units in series (an even count, L=200: 10 units)
     lassign [sz {RZN RZP}] rt rw rl
     set nu [expr {int(round($rl / 20.0))}]
     set rz [list chain ${rt}_[string map {. p} $rw] $rw 20 $nu]

@@ -33,7 +33,7 @@ layout` with no edit of the script, and LVS checks the result.
 | 13 | MDP1 (two fingers around VDD), M7/M8 (shared VDD), M9, M10, tracking replica MRP beside the X/Z pull-ups MXP/MZP, their cascodes MXPC/MZPC; MDP2 and MABP in wells of their own (bodies net7 and GP) | n-well each |
 | 14 | input pair M1/M2 | n-well (VDD) |
 | 15 | input pair M3/M4 | n-well (VDD) |
-| 16 | Miller capacitors CGG 12 x 12, CCN and CCP 25 x 25 (cap_mim_m3_1); nulling resistors RZN, RZP (W=0.35 L=400) each as 20 straight L=20 units in series, joined head to head on met1 | substrate (resistors) |
+| 16 | gate-tie capacitor CGG 20 x 20, Miller capacitors CCN and CCP 25 x 25 (cap_mim_m3_1); nulling resistors RZN, RZP (W=0.35 L=200) each as 10 straight L=20 units in series, joined head to head on met1 | substrate (resistors) |
 
 The bias-absent hold's pull-up (twelve pfet_01v8 W=0.42 L=20 in series, 12 x 20 um of gate) is too
 long for one row of the DDCC's width (145 um, set by the fold sinks), so it is drawn as two
