@@ -3,9 +3,10 @@ SUBCIA design review
 
 The project's review table: each finding of the design review of the architecture (R1-R9) and each
 case of the second review of the plan, with the run that shows where it stands and that run's
-figure. Figures are from the schematic (ngspice 45 on the SKY130 kit, every analog block as
-transistors), from the whole sign-off run ``signoff run signoff/subcia.toml`` (20 fixed-seed
-mismatch samples on cmrr and outdc) unless another run is named. Corners: tt (1.8 V, 27 C),
+figure. Figures are from the whole sign-off run ``signoff run signoff/subcia.toml`` inside the
+fresh-clone ``.ci/run`` of 2026-12-25 (ngspice 45 on the SKY130 kit; the pre-amplifier as its
+extracted layout, every other block as transistors on the schematic; 20 fixed-seed mismatch samples
+on cmrr and outdc) unless another run is named. Corners: tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C).
 
 Findings R1-R9
@@ -22,14 +23,14 @@ Findings R1-R9
      - stands
    * - R1
      - X and Z devices at different Vds
-     - ``cmrr`` and ``func`` at vcm 0.3 and 0.7 V; Z1 current printed (``iz1_*_na``)
-     - CMRR (no offset) worst 59.6 dB ff_hot vcm 0.3, 63.9 dB ss_cold vcm 0.3, 66.1 dB tt vcm 0.3 (limit 66); func gain 39.69-39.81 dB at both vcm; Z1 quiescent -51 to +101 nA over samples, 820-1040 nA with 30 mV of offset
-     - open: X cascodes in, but the pull-up copies still reach triode under mismatch (``doc/failures.md``); rows pending
+     - ``cmrr`` and ``func`` at vcm 0.3 and 0.7 V; Z1 current printed (``iz1_*_na``); ``make cmrr-terms`` for the copies' Vds margins
+     - where an operating point is found (90 of 120 cmrr runs): CMRR at least 72.6 dB (ss_cold vcm 0.7), with offset 68.7 dB (limit 66); func gain 39.70-39.88 dB; Z1 quiescent -68 to +75 nA, 791-1016 nA with 30 mV of offset; least Vds - Vdsat of the X and Z copies 43-66 mV in the probe runs (schematic)
+     - fixed in the circuit (copies' cascode gates track their own current, pairs' wells on VDD, ``doc/failures.md``); rows pending only for the 30 runs without an operating point
    * - R2
      - output DC budget
      - ``outdc``, +/-30 mV, every corner; OTA input error and CS voltage printed
-     - err 8.7 mV worst, ff_hot (limit 20; 120 of 120 runs), OTA input -388 to +372 uV, CS -191 to +209 mV, VMID error within +/-5.9 mV
-     - met
+     - err 12.6 mV worst (ss_cold; limit 20) over the 50 of 60 runs that find an operating point; 10 find none
+     - pending: operating points (``doc/failures.md``)
    * - R3
      - leakage into FB at ff_hot
      - ``outdc`` at ff_hot, ``ijfb_pa``
@@ -38,17 +39,17 @@ Findings R1-R9
    * - R4
      - X-loop phase margin measurable
      - ``xloop_pm``, broken at XS by double injection, one value a DDCC
-     - 62.8-99.7 deg over DDCC1-4 and the three corners (limit 45); worst DDCC3 at ff_hot, DDCC4 69.8 deg there (its Miller capacitors 35 x 35 um for the servo pair's gate capacitance on VMID, ``doc/failures.md``)
+     - 53.3-93.5 deg over DDCC1-4 and the three corners (limit 45); worst DDCC3 at ff_hot; DDCC1-2 87-93 deg with no lobe above the crossing since the nulling resistors were halved (``doc/failures.md``)
      - met
    * - R5
      - noise budget with servo and NMOS flicker
      - ``noise`` at tt and ss_cold, largest contributors printed
-     - 9.98 uVrms tt, 9.50 ss_cold (limit 20, stretch 10); largest: DDCC1/2 fold sinks MSA/MSB 4.4 uV each, servo MNS2 3.9 uV, DDCC3 sinks 2.3 uV, servo MPO 2.0 uV, leads 1.8 uV, res_high_po 1.7 uV
+     - 9.61 uVrms tt, 9.24 ss_cold (limit 20, stretch 10)
      - met
    * - R6
      - power-up with EN high; IREF missing
      - ``startup`` (row); ``iref_absent`` (the project's rows ``iref_absent``, ``iref_absent_peak``; ``make iref-absent``)
-     - ready 318 us tt, 507 us ss_cold, 137 us ff_hot (limit 1 ms); IREF absent (1 ms record): RDY 0, SHORT high, supply 0.45 uA tt, 0.37 uA ss_cold, 0.60 uA ff_hot, peak 0.68 uA ff_hot (limit 2 uA; 16.4, 6.0, 27.6 uA before the DDCCs' bias-absent hold)
+     - ready 317 us tt, 500 us ss_cold, 139 us ff_hot (limit 1 ms); IREF absent (1 ms record): RDY 0, SHORT high, supply 0.45 uA tt, 0.37 uA ss_cold, 0.61 uA ff_hot, peak 0.61 uA ff_hot (limit 2 uA; 16.4, 6.0, 27.6 uA before the DDCCs' bias-absent hold)
      - start-up and IREF-absent current met; the Icarus reset test waits for ctrl
    * - R7
      - servo bypass with electrode offset
@@ -58,33 +59,33 @@ Findings R1-R9
    * - R8
      - one-sided gain losses, C_FB
      - ``ac`` and ``func`` at every corner; R3/R4 = 84/5 units in ``netlist/subcia.spice``
-     - ac gain 39.85 tt, 39.87 ss_cold, 39.78 ff_hot dB; func 39.69-39.81 dB (limit 40 +/- 1)
+     - ac gain 39.92 tt, 39.93 ss_cold, 39.61 ff_hot dB; func 39.70-39.88 dB (limit 40 +/- 1)
      - met
    * - R9
      - sheet resistance and areas
-     - the datasheet's area table
-     - -
+     - the datasheet's area table; ``signoff run signoff/preamp.toml`` (the drawn pre-amplifier)
+     - pre-amplifier 90 468 um2 (``preamp_core.area_um2``); the other blocks are not drawn
      - pending: no datasheet yet
 
 Notes on the open findings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 
-- **R1.** The X pull-up and pull-down copies were cascoded with the Z mirror's bias, and that bias was
-  moved (VCNZ up, longer P cascodes) so that the sinking side stays saturated. Under mismatch the
-  pull-up copies of one DDCC can still sit at ~17 mV, where the Z copy follows X's voltage. Five
-  attempts are recorded in ``doc/failures.md``; the next step named there is a VCPZ that tracks the
-  pull-up's own current.
+- **R1.** The X and Z copies' cascode gates are now set from replicas of the output stage's own
+  current (VCPZ from 1/10 of the pull-up's, VCNZ from 1/20 of the pull-down's), the copies are wider,
+  and the input pairs' n-wells sit on VDD; the common-mode error's terms and the three changes of
+  design are in ``doc/failures.md``. In every run that finds an operating point CMRR meets its limit,
+  with and without offset; the rows stay pending for the runs that find none.
 - **R6, IREF absent.** With no IREF every DDCC's bias is off and its class-AB gates were left
   floating; DDCC4, whose X devices drive VMID with no cascode, then conducted 16-27 uA from VDD to
   VSS. Each DDCC now holds its class-AB gates and their bias nodes off while its own bias is absent
   (a copy of its VBN branch against a fixed long-PMOS pull-up, ``doc/failures.md``). Figures above
-  are from ``signoff sim signoff/subcia.toml iref_absent`` and ``startup`` at each corner on this
-  design, not yet from a whole sign-off run.
-- **R7.** The bypass run is at tt only, with FAST tied low (the settle logic is not built).
+  are from the whole run (rows ``iref_absent``, ``iref_absent_peak``, ``startup``).
+- **R7.** The bypass run is at tt only, with FAST tied low (the settle logic is not built); its
+  figures are from before this round's DDCC changes and were not rerun.
 
 What was not run: the Icarus reset test (R6) and the FAST recovery (R7), which need the settle logic;
-the datasheet's area table (R9); any extracted layout.
+the datasheet's area table (R9); ``make bypass`` (R7) on the current design.
 
 Cases of the second review of the plan
 ---------------------------------------
@@ -107,13 +108,14 @@ fixed-seed samples, every corner). The case holds: at tt, vcm 0.3 V, with no mis
 134 dB at zero offset and 69 dB with +/-30 mV (``signoff sim signoff/subcia.toml cmrr --corner tt
 --samples 0 --at vcm=0.3``).
 
-With mismatch the offset is not the only term. In the whole sign-off run the worst CMRR with
-offset is 55.6 dB (ff_hot, vcm 0.3 V), 61.9 dB at ss_cold (vcm 0.7 V) and 63.4 dB at tt, and without offset
-59.6 dB (ff_hot), 63.9 dB (ss_cold) and 66.1 dB (tt). The cause is the same: the X stage's pull-up
-or pull-down copies reach triode (Vds 17-63 mV), so the Z copy follows X's voltage. Five attempts
-at the Z mirror's cascode bias are recorded in ``doc/failures.md``; the fourth is kept (ss_cold
-from 50.5 to 64.1 dB with offset, and a latched DC state removed). Both rows stay in
-``signoff/pending`` with these figures.
+With mismatch the offset is not the only term. Before the changes of this round the whole run's
+worst CMRR with offset was 55.6 dB (ff_hot, vcm 0.3 V) and without 59.6 dB, because the X stage's
+pull-up copies sat in triode and the input pairs' Vds collapsed at the bottom of the common-mode
+range. After them (``doc/failures.md``: input pairs' n-wells on VDD, wider copies with cascode gates
+that track their own current), in the whole run with the pre-amplifier extracted, CMRR with offset
+is at least 68.7 dB (ss_cold, vcm 0.7 V, the input pairs' term) and without offset 72.6 dB, over the
+90 of 120 runs that find an operating point; the other 30 find none, so both rows stay in
+``signoff/pending``.
 
 2. CLK stopping during the FAST count
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -11,10 +11,10 @@ current under 20 uA.
 
 This is the first whole circuit: every analog block as transistors on the schematic (xschem leaf
 cells, hand-written SPICE above them), measured at three corners, and the pre-amplifier drawn in
-Magic, DRC and LVS clean, whose extracted netlist every whole-amplifier deck now simulates
-(`doc/layout.md`). Open: CMRR under mismatch, operating points that some mismatch samples do not find, the
-high-pass peaking, and the settle logic, the real-number model and the
-datasheet, which are not built yet (`signoff/pending`).
+Magic, DRC and LVS clean, whose extracted netlist every whole-amplifier deck simulates
+(`doc/layout.md`). Open: operating points that some mismatch samples do not find (which leaves the
+CMRR and output-offset rows unmeasured in those samples), the high-pass peaking, and the settle
+logic, the real-number model and the datasheet, which are not built yet (`signoff/pending`).
 
 ## Block diagram
 
@@ -39,52 +39,46 @@ OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of t
 
 ## Results
 
-Every figure below is from the schematic (ngspice 45, SKY130 kit, every analog block as
-transistors), from the whole sign-off run `signoff run signoff/subcia.toml` inside the fresh-clone
-`.ci/run` of 2026-12-25 on this design: three corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
-ff_hot 1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc. "Worst" is over every
-corner, sample and common-mode level that the row names. Not met rows stand in `signoff/pending`.
+Every figure below is from the whole sign-off run `signoff run signoff/subcia.toml` inside the
+fresh-clone `.ci/run` of 2026-12-25 on this design (ngspice 45, the SKY130 kit): the pre-amplifier
+as its extracted layout, every other block as transistors on the schematic; three corners (tt 1.8 V
+27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc.
+"Worst" is over every corner, sample and common-mode level that the row names. Rows not met stand
+in `signoff/pending`.
 
 | row | limit | figure (worst; corner) | run | stands |
 |---|---|---|---|---|
-| gain_1k | 40 +/- 1 dB | 39.78 dB ff_hot; 39.85 tt; 39.87 ss_cold | `ac` | met |
-| bw_upper | >= 10 kHz | 16.7 kHz ss_cold; 18.3 kHz tt; 20.4 kHz ff_hot | `ac` | met |
-| hp_corner | 5-50 Hz | 11.9 Hz ss_cold; 12.4 tt; 12.6 ff_hot | `ac` | met |
-| hp_peak (project's own) | <= 0.5 dB | 2.23 dB ff_hot; 2.10 tt; 1.90 ss_cold (`signoff sim ... ac --corner C`) | `ac` | not met |
-| cmrr_50hz | >= 66 dB | 59.6 dB ff_hot vcm 0.3 V; 63.9 dB ss_cold; 66.1 dB tt (5 of 120 runs without an operating point: 4 at tt, 1 at ff_hot) | `cmrr` | not met |
+| gain_1k | 40 +/- 1 dB | 39.61 dB ff_hot; 39.92 tt; 39.93 ss_cold | `ac` | met |
+| bw_upper | >= 10 kHz | 16.7 kHz ss_cold; 18.5 kHz tt; 20.8 kHz ff_hot | `ac` | met |
+| hp_corner | 5-50 Hz | 11.9 Hz ss_cold; 12.4 tt; 12.5 ff_hot | `ac` | met |
+| hp_peak (project's own) | <= 0.5 dB | 2.20 dB ff_hot; 2.10 tt; 1.90 ss_cold | `ac` | not met |
+| cmrr_50hz | >= 66 dB | 72.6 dB ss_cold vcm 0.7 V; 78.3 dB tt; 82.7 dB ff_hot, over the 90 of 120 runs that find an operating point; 30 find none (tt 16, ff_hot 13, ss_cold 1) | `cmrr` | not measured in every run |
 | cmrr_50hz_stretch | >= 80 dB | as above | `cmrr` | not met (stretch) |
-| cmrr_50hz_offset (project's own) | >= 66 dB | 55.6 dB ff_hot vcm 0.3 V; 61.9 dB ss_cold vcm 0.7 V; 63.4 dB tt vcm 0.7 V | `cmrr` | not met |
-| out_dc | <= 20 mV | 8.7 mV ff_hot; 8.3 ss_cold; 8.0 tt (+/-30 mV offset, 120 of 120 runs) | `outdc` | met |
-| noise | <= 20 uVrms | 9.98 uVrms tt; 9.50 ss_cold | `noise` | met |
-| noise_stretch | <= 10 uVrms | 9.98 uVrms tt | `noise` | met (stretch) |
-| idd | <= 20 uA | 14.1 uA tt | `idd` | met |
-| servo_pm | >= 60 deg | 65.3 deg ff_hot; 67.0 tt; 69.5 ss_cold | `servo_pm` | met |
-| xloop_pm | >= 45 deg | 62.8 deg (DDCC3, ff_hot); DDCC1-4 62.8-99.7 over the corners | `xloop_pm` | met |
-| startup | <= 1 ms | 475 us ss_cold; 300 tt; 137 ff_hot | `startup` | met |
-| func_gain | 40 +/- 1 dB | 39.69-39.81 dB, vcm 0.3 and 0.7 V | `func` | met |
-| func_thd | <= 1 % | 0.35 % ff_hot vcm 0.7 V; 0.19 % tt | `func` | met |
-| settle | <= 300 ms | 129 ms tt (FAST tied low: the servo at its normal rate) | `settle` | met |
-| iref_absent (project's own) | <= 2 uA, IREF pin open | 0.60 uA ff_hot; 0.45 tt; 0.37 ss_cold (peak 0.68 uA ff_hot, row iref_absent_peak) (*) | `iref_absent` | met |
-| preamp_gain (extracted) | 15.06-16.06 dB | 15.364 dB ff_hot; 15.544 tt; 15.548 ss_cold (current DDCC) | `signoff run signoff/preamp.toml` (SIGNOFF PASS) | met |
+| cmrr_50hz_offset (project's own) | >= 66 dB | 68.7 dB ss_cold vcm 0.7 V; 70.3 dB ff_hot; 72.5 dB tt, same 90 runs | `cmrr` | not measured in every run |
+| out_dc | <= 20 mV | 12.6 mV ss_cold, over the 50 of 60 runs that find an operating point; 10 find none (tt 4, ff_hot 5, ss_cold 1) | `outdc` | not measured in every run |
+| noise | <= 20 uVrms | 9.61 uVrms tt; 9.24 ss_cold | `noise` | met |
+| noise_stretch | <= 10 uVrms | 9.61 uVrms tt | `noise` | met (stretch) |
+| idd | <= 20 uA | 14.8 uA tt | `idd` | met |
+| servo_pm | >= 60 deg | 65.7 deg ff_hot; 67.2 tt; 69.9 ss_cold | `servo_pm` | met |
+| xloop_pm | >= 45 deg | 53.3 deg (DDCC3, ff_hot); DDCC1-2 87-93, DDCC4 65-79 over the corners | `xloop_pm` | met |
+| startup | <= 1 ms | 500 us ss_cold; 317 tt; 139 ff_hot | `startup` | met |
+| func_gain | 40 +/- 1 dB | 39.70-39.88 dB, vcm 0.3 and 0.7 V | `func` | met |
+| func_thd | <= 1 % | 0.15 % ff_hot; 0.05 % tt | `func` | met |
+| settle | <= 300 ms | 128 ms tt (FAST tied low: the servo at its normal rate) | `settle` | met |
+| iref_absent (project's own) | <= 2 uA, IREF pin open | 0.61 uA ff_hot; 0.45 tt; 0.37 ss_cold; peak (row iref_absent_peak) 0.61 uA ff_hot | `iref_absent` | met |
+| preamp_gain (extracted) | 15.06-16.06 dB | `signoff run signoff/preamp.toml` in the same `.ci/run`: SIGNOFF PASS (DRC, LVS, the row at three corners; figures in `doc/layout.md`) | `preamp` | met |
 | model_*, logic_*, flow_* | | the model and the settle logic are not built | | pending |
 
-(*) From `signoff sim signoff/subcia.toml iref_absent --corner C` on this design, not yet from a whole
-sign-off run. The DDCCs' bias-absent hold that this row needs adds ~0.18 uA to the working supply
-current and moves start-up to 318 us tt, 507 us ss_cold, 137 us ff_hot (`idd` 14.3 uA tt,
-`startup`, same runs); the idd and startup rows above are from the whole run before it.
+Where an operating point is found, every CMRR figure meets its limit: the design changes that
+brought CMRR from 59.6 dB (worst, with offset 55.6 dB) to these figures, and the split of the
+common-mode error into its terms, are in `doc/failures.md`. What keeps the mismatch rows open is
+numerical: in a quarter of the cmrr runs ngspice's gmin stepping, which every operating point here
+needs, meets a fold through the latched state and fails (`doc/failures.md`).
 
-The whole-amplifier figures above are from the schematic run made before the pre-amplifier was
-drawn (with its estimated wire loads) and before the DDCC's last change; `signoff/subcia.toml` now
-simulates the extracted pre-amplifier, drawn for the current DDCC, and at tt it gives gain_1k
-39.919 dB, bw_upper 18.35 kHz and X-loop margins of 48.3-100.6 deg (DDCC1's 48.3 deg read at a
-second lobe of its loop gain that the schematic has within 0.26 dB of 0 dB). The cmrr bench gives
-no value with it (its device probes need the schematic's names), and the schematic's nominal cmrr
-run at tt loses an operating point (`doc/layout.md`, `doc/failures.md`); the other rows were not
-rerun with it yet.
+![pre-amplifier layout (GDS from layout/preamp.tcl; make layout-png)](doc/preamp_layout.png)
 
-![pre-amplifier layout (GDS from layout/preamp.tcl, not extracted; make layout-png)](doc/preamp_layout.png)
-
-Pre-amplifier, 90 343 um2 (signoff's `preamp_core.area_um2`).
+The drawn pre-amplifier (DDCC1, DDCC2, R1a, R2, R1b): 90 468 um2 (signoff's `preamp_core.area_um2`
+in the same run), DRC and LVS clean (`doc/layout.md`).
 
 Design-review runs (R1-R9) and their figures: `doc/design_review.rst`. Design failures met so far,
 with what was tried: `doc/failures.md`.
