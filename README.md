@@ -112,13 +112,18 @@ at tt and at three crossings of the specification's ranges (ss 1.62 V 0 C with r
 Both first run `.ci/setup` (`make setup`), which installs the missing Debian and Python packages
 and fails on a missing tool or kit.
 
-`.ci/run` installs the packages, builds everything from source, runs `make test`, then
-`signoff run signoff/subcia.toml` whole. On a fresh clone with an empty HOME it ended SIGNOFF OPEN
-in 32 min 22 s on 8 cores (2026-12-25; 147 CPU-minutes), over the 30 min aim: the 120 cmrr runs
-and the 350 ms settle record, one ngspice thread of ~13 min, take most of it. Other targets:
-`make bypass` (a design-review run, figures in `doc/design_review.rst`), `make iref-absent` (the
-iref_absent rows' bench at the three corners), `make layout` (the pre-amplifier's GDS and its LVS
-schematic in build/layout; `make test` runs it) and `make layout-png`.
+`.ci/run` installs the packages, builds everything from source (netlists and the layout), runs
+`make test`, then `signoff run` whole on `signoff/preamp.toml` (SIGNOFF PASS) and on
+`signoff/subcia.toml` (SIGNOFF OPEN: everything that fails is in `signoff/pending`). On a fresh
+clone with an empty HOME it took 52 min 35 s on 8 cores (2026-12-25; 257 CPU-minutes, nothing
+else running), over the 30 min aim and within CI's 120 min: the sign-off of subcia.toml ran its
+benches in the order of the rows, so the 120 cmrr runs (~75 s each with the pre-amplifier
+extracted, 12 operating points through gmin stepping) came first and the one settle transient
+(20 min with the extracted pre-amplifier) started 22 minutes in; its planted faults took 10 min
+more. Other targets: `make bypass` (a design-review run, figures in `doc/design_review.rst`),
+`make iref-absent` (the iref_absent rows' bench at the three corners), `make cmrr-terms` (the cmrr
+bench on the schematic with the copies' Vds margins), `make layout` (the pre-amplifier's GDS and
+its LVS schematic in build/layout; `make test` runs it) and `make layout-png`.
 
 ## Files
 

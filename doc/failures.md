@@ -326,7 +326,14 @@ settle run is one ngspice thread for a 350 ms record (~410 000 time points while
 railed) and sets the critical path; cmrr's 120 runs take most of the rest. With the servo's well
 on VDD the output leaves the rail after ~100 ms and the settle run takes ~13 min; the fresh-clone
 `.ci/run` of 2026-12-25 took 32 min 22 s (147 CPU-minutes), still over the aim: the cmrr runs
-(nine operating points each, through gmin stepping) are most of it. Not fixed yet.
+(nine operating points each, through gmin stepping) are most of it. Done since: each cmrr setting
+takes its operating point from its own `.ac` (`option keepopinfo`; 12 solves a run instead of 21,
+the same figures, 89 against 142 CPU-seconds for three ff_hot runs); the settle record ends once the
+20 ms mean has held within 20 mV for 50 ms (180 ms instead of 350 ms at tt); the settle bench is
+listed first. With the pre-amplifier extracted the next fresh-clone `.ci/run` took 52 min 35 s
+(257 CPU-minutes): extraction makes each run 1.5-2.5 times slower, and `signoff run` schedules the
+runs in the order of the locked rows, not of the benches, so settle (20 min) starts after the cmrr
+runs, 22 minutes in. Still over the aim.
 
 ## Schematics
 
