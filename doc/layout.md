@@ -82,7 +82,9 @@ channels and the spines follow from the list.
 ## Figures
 
 Runs on this layout (`make layout`, 2-3 s; extracted by signoff's Magic flow, capacitance only),
-with the DDCC of `cells/ddcc.sch` as it is now (bias-absent hold, tracking replicas, MNZ L=4):
+with the DDCC of `cells/ddcc.sch` at the time (bias-absent hold, tracking replicas, MNZ L=4, CGG
+12 x 12, nulling resistors L=400); the last two rows of the table are from the fresh-clone `.ci/run`
+of 2026-12-25, after CGG went to 20 x 20 and the nulling resistors to L=200:
 
 | figure | value | run |
 |---|---|---|
@@ -93,6 +95,8 @@ with the DDCC of `cells/ddcc.sch` as it is now (bias-absent hold, tracking repli
 | preamp_gain, extracted | 15.544 dB tt, 15.548 dB ss_cold, 15.364 dB ff_hot (15.06-16.06) | same run: SIGNOFF PASS |
 | preamp_gain, schematic (no wire loads) | 15.544 dB tt, 15.546 dB ss_cold, 15.418 dB ff_hot | `signoff sim signoff/preamp.toml preamp --corner C --schematic` |
 | planted fault, R2 one unit short | caught by lvs (res_high_po 8 against 7) and by preamp_gain (16.26-16.46 dB, all corners) | same run, `faults` |
+| area, current DDCC | 90 468 um2 | `signoff run signoff/preamp.toml` in `.ci/run`: SIGNOFF PASS (DRC, LVS, faults) |
+| preamp_gain, extracted, current DDCC | 15.544 dB tt, 15.548 dB ss_cold, 15.364 dB ff_hot | same run |
 
 The area grew from 81 478 um2 with the DDCC before the hold: the hold's pull-up adds two rows, the
 X and Z copies and their cascodes doubled in width. At ff_hot the gain is the lowest because the
