@@ -330,7 +330,7 @@ on VDD the output leaves the rail after ~100 ms and the settle run takes ~13 min
 takes its operating point from its own `.ac` (`option keepopinfo`; 12 solves a run instead of 21,
 the same figures, 89 against 142 CPU-seconds for three ff_hot runs); the settle record ends once the
 20 ms mean has held within 20 mV for 50 ms (180 ms instead of 350 ms at tt); the settle bench is
-listed first. With the pre-amplifier extracted the next fresh-clone `.ci/run` took 52 min 35 s
+listed first (which, it turned out, does not change the order of the runs). With the pre-amplifier extracted the next fresh-clone `.ci/run` took 52 min 35 s
 (257 CPU-minutes): extraction makes each run 1.5-2.5 times slower, and `signoff run` schedules the
 runs in the order of the locked rows, not of the benches, so settle (20 min) starts after the cmrr
 runs, 22 minutes in. Still over the aim.
