@@ -91,17 +91,17 @@ project's sign-off command (`signoff help`). `signoff` judges every row; only a 
 signed off (`SIGNOFF OPEN` means that all that failed stands in `signoff/pending`).
 
     make typical    # the main job: the whole amplifier at tt, every bench once (nominal sample)
-    make test       # netlists, the measurement code's tests, and the servo loop on the transistors
+    make test       # netlists, the layout, the measurement code's tests, and the servo loop on the transistors
     make crossings  # outside CI: each block's shortest bench at the crossings (doc/crossings.md)
 
 `make typical` runs every bench in one `signoff sim` call, `JOBS` at a time (default: every core;
 one ngspice thread each), and ends with one table of each row against its limit and signoff's
 verdict (`benches/report/spec_table.py`; a row missed and not pending, or not measured, fails the
 target). The rows with mismatch samples (cmrr, out_dc) are left out at the nominal sample; their
-figures are in the log above the table. It took 14 min 0 s wall (17 CPU-minutes) with `JOBS=2`
-on the shared 8-core machine (1-minute load average 2.0 at its start, 0.5 at its end), 2026-12-25:
-the 350 ms `settle` record, one ngspice thread of ~13 min, is the critical path, so more cores do
-not shorten it; the other nine benches take ~4 CPU-minutes together.
+figures are in the log above the table. It took 19 min 26 s wall (28 CPU-minutes) with `JOBS=8`
+on the 8-core machine with nothing else running (2026-12-25, this design, the pre-amplifier
+extracted): the one `settle` transient (~18 min, one ngspice thread) is the critical path, so more
+cores do not shorten it; the other ten benches take ~10 CPU-minutes together.
 
 `make crossings` runs each block's shortest bench (and the DDCC's and the servo's DC benches) once
 at tt and at three crossings of the specification's ranges (ss 1.62 V 0 C with res/cap low; ff
