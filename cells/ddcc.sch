@@ -65,9 +65,10 @@ from 70 nA to 4 uA, all corners} 2190 -235 0 0 0.2 0.2 {}
 T {VCPZ sink (top of two L=20 in
 series: ~1/2 of MNB, 30 nA at tt)} 2190 70 0 0 0.2 0.2 {}
 T {VCPZ sink (bottom)} 2190 235 0 0 0.2 0.2 {}
-T {replica of MXP at its
-density: W 1/5 of MXP sets
-the class-AB quiescent point} 2450 -280 0 0 0.2 0.2 {}
+T {replica of MXP: same L, W 1/5
+of MXP; with MDP2 and the stack
+current it sets the class-AB
+quiescent point} 2450 -280 0 0 0.2 0.2 {}
 T {replica of MABP} 2450 -85 0 0 0.2 0.2 {}
 T {VABP stack sink, one MNB unit} 2450 235 0 0 0.2 0.2 {}
 T {pair A tail: 11 unit fingers} 2930 -280 0 0 0.2 0.2 {}

@@ -276,6 +276,15 @@ fell to 194 kHz, the lobe stayed). Fix: nulling resistors RZN/RZP L 400 -> 200: 
 monotone and -5.5 dB or less above 0.6 MHz at all three corners; margins DDCC1-2 87-94 deg, DDCC3
 53 deg (ff_hot), DDCC4 unchanged.
 
+**The bias-absent hold's pull-up segments (pfet_01v8 W=0.42 L=20) fail the kit model's parameter
+check at ss ("Pclm is not positive"), found by a design review running ngspice without
+`ng_nomodcheck`; the sign-off's `.spiceinit` sets it, so no sign-off run showed it.** Cause: the same
+narrow-width limit of the ss model that `## DDCC cells` records for NMOS at W=0.42. Fix: the twelve
+segments at W=0.6 (both DDCC cells); with IREF open the supply current (0.45/0.37/0.61 uA at tt,
+ss_cold, ff_hot) and start-up (317/500/139 us) read as before (`signoff sim signoff/subcia.toml
+iref_absent startup`); the pull-up's current is ~1.4x the W=0.42 figures by the width ratio, not
+measured.
+
 ## Measurement code
 
 **The noise bench listed only resistors among its largest contributors.** Cause: ngspice 45 names a
