@@ -264,6 +264,44 @@ state (VMID within 50 mV of VDD/2) as the cmrr bench does. What remains is a cir
 gmin-stepping path has no fold: a defined state, under large shunts, for the DDCCs' class-AB gates
 and for FB, or a SHORT held until the servo's own bias is present, as the DDCC hold senses its own.
 
+**The fold, read again on the extracted pre-amplifier; three attempts that did not close it.** Run
+folders: the 30 cmrr runs without an operating point of the last whole sign-off run (commit 71033c4),
+re-run by hand with `SPICE_USERINIT_DIR=<run>/spice ngspice -b run.sp`, their decks edited as said.
+- Where it folds (tt, vcm 0.3 V, sample 6, offset +30 mV): ops with a fixed rshunt (each through its
+  own gmin stepping) show the latched branch from 1 MOhm to 500 MOhm: VMID 1.79 V, OUT 1.80 V, FB at
+  0 V, DDCC3's gate GP at 1-3 mV. At 1 GOhm VMID is back at 0.89 V with OUT and X3 still at the rail
+  (FB 10 uV: the pA servo cannot hold FB against the shunt), and at 10 GOhm the op fails. In the
+  latched state DDCC4's folding nodes FA and FB both sit at its tail (1.70 V): its sink bias VBN is
+  42 mV low under the shunt, the sinks (3.5 IB each, against 2.75 IB tails) no longer carry the
+  tails, M11 and M12 are cut off, nothing drives GP, the shunt pulls it low and the pull-up MXP holds
+  VMID at the rail. RDY is high and SHORT low along the whole path (RDY 1.56 V already at 1 MOhm).
+- Attempt 1, nodesets with Newton first: `.nodeset` on every node from the mismatch-free op at tt,
+  vcm 0.3 V, offset 0 (606 nodes, written by ngspice's `wrnodev`) and `optran 1 ...`. The failing op
+  above converged by Newton in 2 s, to the working state. Over the 30 failing runs: 5 rescued (all
+  tt, vcm 0.3 V); at the other corner and common mode Newton left the nodeset and gmin stepping
+  failed as before. Without the pre-amplifier's inner nodes the nodeset did not rescue even the one
+  op. Not kept: it rescues only where the nodeset is close, and its values would have to follow each
+  corner, common mode and offset.
+- Attempt 2, gmin stepping in smaller steps: gminfactor 1.5 rescued 3 of the 30 runs, 1.2 rescued 6.
+  Not kept (the other 24-27 still fail, and smaller steps are slower).
+- Attempt 3, SHORT held until a pA-level current can lift a node against the stepping shunt (a test
+  only: a 300 pA source into a node SOK that gates a pull-up on SHORT, as a copy of the servo tail's
+  417 pA would, so that SHORT releases below ~0.4 nS of shunt, past the fold): the 9 failing runs
+  (all ff_hot) that finished before the test was stopped still failed, and a sample that converged before (tt, vcm 0.3 V, sample 1) failed too. An
+  earlier form of the same test had the gate's sense inverted (SHORT held in the working state):
+  every run converged, but that is the DC-coupled amplifier, not the product. Not kept.
+- A size trial after these (test only): DDCC4's VBN diode branch (MB1, MB1C, MNBC, MNB) at 4x width, the
+  sinks' mirror ratio and every density kept, so that the stepping shunt takes a quarter of the share
+  of its current: all 21 runs that finished failed, the two converging samples among them included.
+- More Newton iterations a gmin step (`itl2`, default 50; dynamic gmin stepping halves its step when a
+  step takes over three quarters of it): itl2 = 1000 found the failing op above (50 s for that one
+  op), but over 19 finished runs of the 30 only 3 were rescued, a converging sample (tt, vcm 0.3 V,
+  sample 1) failed, and converging runs took ~300 s instead of ~60 s. Not kept.
+- Source stepping alone (gmin stepping off, `gminsteps=0`), vntol 1e-4: the supply climbs to 28.9 %
+  (0.52 V) and stalls there, about where the bias-absent holds and RDY's hysteresis switch: those
+  are deliberate positive-feedback detectors, so the supply path has turning points of its own.
+The rows stay open with the figures of the runs that converge.
+
 **X-loop lobe at 1.3 MHz after the CMRR changes (DDCC1, 0.0 dB at ss_cold with the extracted
 pre-amplifier; a design review measured 20 deg and ringing at 1.6 MHz after a 50 nA step).** Symptom:
 `xloop_pm` (`signoff sim ... xloop_pm --corner tt,ss_cold,ff_hot`, extracted) read DDCC1 at 102-112
