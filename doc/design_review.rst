@@ -54,7 +54,7 @@ Findings R1-R9
    * - R7
      - servo bypass with electrode offset
      - ``make bypass`` (tt)
-     - 2 mV: DC gain 39.6 dB; +/-30 mV: X3 current -3.6 to +1.6 uA, VMID current -4.7 to +2.6 uA, supply 13.1-18.3 uA; recovery after BYP falls 76.3 ms (FAST tied low; 155.5 ms before the servo pair's well moved to VDD)
+     - current design, pre-amplifier extracted (``make bypass``, 2026-12-25): DC gain 39.73 dB; over +/-30 mV of offset X3 current -3.62 to +3.58 uA, VMID current -4.68 to +4.61 uA, supply 13.7-19.8 uA; recovery after BYP falls 76.2 ms (FAST tied low). Before the CMRR changes: 39.6 dB, X3 -3.6 to +1.6 uA, VMID -4.7 to +2.6 uA, supply 13.1-18.3 uA, 76.3 ms
      - shown; recovery with FAST waits for ctrl
    * - R8
      - one-sided gain losses, C_FB
@@ -81,11 +81,12 @@ Notes on the open findings
   VSS. Each DDCC now holds its class-AB gates and their bias nodes off while its own bias is absent
   (a copy of its VBN branch against a fixed long-PMOS pull-up, ``doc/failures.md``). Figures above
   are from the whole run (rows ``iref_absent``, ``iref_absent_peak``, ``startup``).
-- **R7.** The bypass run is at tt only, with FAST tied low (the settle logic is not built); its
-  figures are from before this round's DDCC changes and were not rerun.
+- **R7.** The bypass run is at tt only, with FAST tied low (the settle logic is not built); rerun on
+  the current design: the supply with BYP high and 30 mV of offset reaches 19.8 uA, within the 20 uA
+  of the idd row (which is taken with the servo closed) by 0.2 uA.
 
 What was not run: the Icarus reset test (R6) and the FAST recovery (R7), which need the settle logic;
-the datasheet's area table (R9); ``make bypass`` (R7) on the current design.
+the datasheet's area table (R9).
 
 Cases of the second review of the plan
 ---------------------------------------
@@ -162,7 +163,11 @@ said). Its findings, and where each stands:
        extracted cmrr samples)
      - ``gminfactor=3`` in the sign-off's options (tt, 10 samples: 1 failure against 2); the cause, a
        fold on gmin stepping's path through the latched state, is in ``doc/failures.md``; the
-       whole run's count is in ``signoff/pending``
+       whole run's count is in ``signoff/pending``. Tried since on the 30 failing runs of the whole
+       run (decks re-run by hand): nodesets from the mismatch-free op with Newton first (5 rescued),
+       gminfactor 1.2 and 1.5 (6, 3), itl2 1000 (3 of 19, a good sample lost, 5x slower), a SHORT
+       held until a pA current lifts its node (none), DDCC3/4 sinks at 18 units (14 rescued, 1 of 10
+       good lost; built, it cost the pre-amplifier's gain at ff_hot, see D3)
      - open
    * - D3
      - major
@@ -170,7 +175,12 @@ said). Its findings, and where each stands:
        the floating source carries 1-4 nA); already so before the change; the fold current is the
        difference of 14 NMOS sink units and 11 PMOS tail units
      - none yet: sf is not one of the specification's corners; a fold current set by a ratio of one
-       device type is the fix named; the crossings table lists the corners that were run
+       device type is the fix named; the crossings table lists the corners that were run. A wider
+       margin alone (sinks 14 -> 18 units, fold current 0.75 -> 1.75 IB) was built and reverted:
+       the pre-amplifier's gain fell to 12.98 dB at ff_hot (extracted, ``signoff run
+       signoff/preamp.toml``; 14.56 dB on the schematic with the fold mirror at twice its width) and
+       the L=20 sink rows widened the layout by 81 um; the fold branch has to be re-sized with the
+       current (``doc/failures.md``)
      - open
    * - D4
      - major

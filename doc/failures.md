@@ -69,8 +69,8 @@ step.
   Symptom: `servo_leak` at ff_hot (`signoff sim benches/blocks/servo.toml servo_leak --corner ff_hot
   --schematic`) and at both 70 C crossings (`make crossings`): NS 2.67 %, NR 2.67 %, NSC 2.83 %,
   NRC 2.83 %; FB itself -0.077 pA, inside its 0.1 pA. Cause: the NMOS mirrors' drain junctions
-  (8-finger L=20 devices) against branches of only 52-208 pA. Not fixed; the 8x-current servo below
-  brings them to 0.3-0.4 %.
+  (8-finger L=20 devices) against branches of only 52-208 pA. Not fixed: the high-pass peaking's
+  attempt 2 below (4x the OTA's currents) brought them to 0.55-0.79 % at ff_hot, but was not kept.
 
 ### High-pass peaking (project's row `hp_peak`, at most 0.5 dB)
 
@@ -105,8 +105,69 @@ that pole about 6x higher (one pole at 12x the crossover gives 0.5 dB on its own
   itl1 = 1000 with 50 gmin and source steps did not help, gmin = 1e-15 still lost one of 17. The
   tail at 2x and at 4x (all else as built) already loses the zero-offset op of the same sample
   (ff_hot sample 11), so the loss grows with the OTA's current rather than starting at 8x.
-Kept: the first-cut sizes; the row stands open in `signoff/pending` at 2.10 dB (tt). Next: find which
-node stalls Newton at 8x (a nodeset on FB, or the cascode-bias densities), then take the x8 variant.
+Kept then: the first-cut sizes, the row open at 2.10 dB (tt). They are still the sizes built.
+
+Since then the first-cut servo itself loses operating points at gmin stepping's fold (the section
+"Operating points lost at a fold of gmin stepping"), so the variant was measured again against it,
+the same commands on both, pre-amplifier extracted (`make layout` first), 20 fixed-seed samples:
+
+| servo | outdc tt lost | outdc ff_hot lost | cmrr tt vcm 0.3 lost | hp_peak tt / ss_cold / ff_hot | hp corner |
+|---|---|---|---|---|---|
+| first cut (15 pF, tail 417 pA) | 4 (6, 8, 12, 13) | 5 (6, 12, 16, 17, 20) | 7 (4, 6, 8, 12, 16, 17, 20) | 2.10 / 1.90 / 2.20 dB (whole run) | 11.9-12.5 Hz (whole run) |
+| attempt 1: 120 pF, OTA currents x8 | 3 (8, 9, 17) | 4 (6, 9, 12, 16) | 9 (1, 4, 5, 6, 8, 9, 16, 17, 20) | 0.32 / 0.29 / 0.36 dB | 15.7-16.9 Hz |
+| attempt 2: 120 pF, OTA currents x4 | 3 (6, 8, 12) | 4 (6, 12, 16, 20) | 6 (4, 6, 8, 16, 17, 20) | 0.35 / 0.31 / 0.38 dB | 7.9-8.5 Hz |
+
+Commands: `signoff sim signoff/subcia.toml outdc --corner tt,ff_hot --samples 20 -j 2`, `signoff sim
+signoff/subcia.toml cmrr --corner tt --samples 20 --at vcm=0.3 -j 2`, `signoff sim
+signoff/subcia.toml ac servo_pm --corner tt,ss_cold,ff_hot -j 2`, each from a tree holding that
+servo. The first cut's cmrr losses are the last whole sign-off run's sample for sample, its outdc
+losses the same in count. Where every run of a
+sample converged, the figures barely move: worst out_dc 12.1 mV (first cut), 11.3 (attempt 1),
+11.5 (attempt 2), all at sample 14; worst cmrr at tt vcm 0.3 78.6, 78.7, 78.7 dB (sample 2).
+
+- **Attempt 1**, the 120 pF, 8x-current variant above as a whole (`git show ceebae5^:cells/servo.sch`):
+  peaking met at the three corners, servo_pm 86.3-87.3 deg (crossover 15.9-17.7 Hz), gain 39.74-40.06
+  dB, upper corner 16.5-20.5 kHz. One lost run fewer than the first cut in each outdc run but two
+  more in cmrr (samples 1, 5 and 9 lost, 12 found). Not kept: it loses more on one of the runs.
+- **Attempt 2**, the same 120 pF (32 cap_mim_m3_1 and 32 cap_mim_m3_2 stacked) and mirror areas (REF
+  side at W/L 10 on half its area), with half attempt 1's currents: normal tail 4 fingers (1.67 nA),
+  FAST tail 64 fingers (16x), cascode bias 4 fingers (1.67 nA, still twice the diode branches' 0.83
+  nA). A weak-inversion copy's pole and the loop's crossover both scale with the current, so their
+  ratio, and with it the peaking, rests on CS over the copies' gate area alone: the peaking stays
+  within 0.03 dB of attempt 1's while the high-pass corner halves to 8 Hz, inside its 5-50 Hz. Every
+  run above loses no more operating points than the first cut, and the cmrr run's six are a subset of
+  its seven. servo_pm 86.5-87.4 deg (crossover 8.1-9.0 Hz), gain 39.71-40.02 dB, upper corner
+  16.7-20.7 kHz. The rest at the sizes kept (`signoff sim signoff/subcia.toml ...`, pre-amplifier
+  extracted): outdc at ss_cold (20 samples) loses sample 17, as the first cut does, worst 11.8 mV
+  (12.6 first cut); cmrr at tt vcm 0.7 (20 samples) loses samples 6, 7, 8, 9, 12, 13, 16, 17 and 20,
+  the first cut's nine in the last whole run, worst 78.3 dB; noise 8.87 uVrms tt, 8.62 ss_cold (9.61,
+  9.24 in the last whole run: the servo's noise reaches the input as f_hp/f); idd 14.83 uA tt; startup
+  316 / 500 / 139 us (tt, ss_cold, ff_hot); func 39.79-39.98 dB, THD at most 0.145 % (ff_hot), both
+  vcm ends, three corners; xloop_pm worst 53.7 deg (DDCC3, ff_hot), 58.6 tt, 63.2 ss_cold; iref_absent
+  0.37 / 0.61 uA (ss_cold, ff_hot; not run at tt). Settle from enable (`settle --corner tt`, FAST tied
+  low) 244.3 ms, against 128 ms in the last whole run and the 300 ms limit: the factor of ~2 is what
+  the slew rate of CS predicts (the copy's largest current, 0.42 nA into 120 pF, 3.5 V/s, against 104
+  pA into 15 pF, 6.9 V/s); the waveform was not probed for it. The servo block (`signoff sim
+  benches/blocks/servo.toml servo_leak servo_dc --corner ff_hot --schematic`): gm 5.97 nS, FAST ratio
+  14.5, mirror nodes leak 0.55-0.79 % of their branch current (2.7-2.8 % before), FB's junctions
+  -0.077 pA as before; input offset sigma 0.215 mV at tt (`servo_dc --samples 20`). The planted
+  faults, run alone (`signoff run signoff/subcia.toml --only faults -j 2`), still fail their rows
+  (func_gain -64 dB tt, -82 dB ss_cold with the servo's inputs swapped; iref_absent_peak 29 uA with
+  the hold's pull-up gates on VDD; the swapped fault's ff_hot runs had not ended), but the check
+  itself ended in ERROR: run alone it starts a clean run of every row on one core, which was stopped
+  (exit 143) after 1410 s, before it ended. The check is left to the whole sign-off run. Not kept,
+  though it meets `hp_peak` at the three corners: the specification describes the servo as an OTA
+  whose transconductance is near 1 nS, on cap_mim_m3_1, and attempt 2 runs at 6 nS on a capacitor
+  that stacks cap_mim_m3_2 over cap_mim_m3_1 (120 pF on cap_mim_m3_1 alone is ~60 000 um2, two thirds
+  of the drawn pre-amplifier); it also takes the settle row's margin from 172 ms to 56 ms, with FAST
+  still tied low. A change of the servo's place in the specification is not the project's to make;
+  the row stays open with attempt 2's figures as the best.
+- **With the KLU solver** (the sign-off options since, `klu` added; the same three commands, each
+  servo): first cut outdc tt 4 lost (6, 8, 12, 13), ff_hot 5 (6, 9, 12, 16, 20), cmrr tt vcm 0.3 8
+  (4, 6, 7, 8, 12, 16, 17, 20); attempt 2 outdc tt 3 (6, 8, 12), ff_hot 6 (6, 9, 12, 16, 17, 20), cmrr
+  6 (4, 6, 8, 16, 17, 20). Attempt 2 loses 15 of these 60 runs against 17, but one more than the
+  first cut in the outdc ff_hot run (sample 17), so under these options it does not lose fewer in
+  every run; worst figures where every run converged as above (11.5 mV, 78.7 dB).
 
 ## Bias, divider, SHORT logic
 
@@ -300,6 +361,20 @@ re-run by hand with `SPICE_USERINIT_DIR=<run>/spice ngspice -b run.sp`, their de
 - Source stepping alone (gmin stepping off, `gminsteps=0`), vntol 1e-4: the supply climbs to 28.9 %
   (0.52 V) and stalls there, about where the bias-absent holds and RDY's hysteresis switch: those
   are deliberate positive-feedback detectors, so the supply path has turning points of its own.
+- The fold current's margin (design review D3: it is the difference of 14 NMOS sink units and 11
+  PMOS tail units, 0.75 IB): in the run decks, DDCC3's and DDCC4's sinks MSA/MSB at 18 units (fold
+  current 1.75 IB) rescued 14 of the 30 runs and lost 1 of 10 that had converged. Built in both DDCC
+  schematics (all four DDCCs, the layout's sink rows at 2 x 9 fingers): the pre-amplifier grew from
+  90 468 to 111 680 um2 (the L=20 sink rows set its width) and its extracted gain (`signoff run
+  signoff/preamp.toml`) fell to 12.98 dB at ff_hot (15.06-16.06 dB). On the schematic (`signoff sim
+  signoff/preamp.toml preamp --schematic`, a scratch clone) the gain at ff_hot read 13.52 dB against
+  15.42 dB at the old sizes (tt 15.40 dB); with the fold mirror M7-M10 (sized for ~0.1 V of Vdsat
+  at the old fold current) at twice its width it came back to 14.56 dB (tt 15.50, ss_cold 15.51),
+  still short: the mirror's headroom is part of the cause, not all of it. In that op DDCC1's GP - GN
+  was 1.36 V against 1.29 V at the old sizes (the floating class-AB source carries the extra fold
+  current), so the output stage idles lower; that this sets the rest of the loss was not shown.
+  Reverted; a larger fold current needs the fold branch re-sized with it (the mirror, and what else
+  limits at ff_hot), and a sink row of shorter or stacked units to keep the area.
 The rows stay open with the figures of the runs that converge.
 
 **X-loop lobe at 1.3 MHz after the CMRR changes (DDCC1, 0.0 dB at ss_cold with the extracted
