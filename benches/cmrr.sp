@@ -23,6 +23,9 @@ xdut vdd 0 inp inn out iref en byp clk subcia
 * probe=1 asks for the device margins (a bench switch, read in .control from this source)
 vprobe prb 0 dc {probe}
 .control
+* KLU, ngspice's sparse solver: on one run (tt, vcm 0.3 V, sample 1, pre-amplifier extracted) 57 s
+* against 79 s with the default solver, every printed figure the same to its last digit
+option klu
 * The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
 * dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run

@@ -13,6 +13,9 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* KLU solver (see benches/cmrr.sp): the six runs of a whole sign-off run took 20.5 CPU-minutes
+* against 35.8 with the default solver; tt vcm 0.3 V gave the same gain and THD to five digits
+option klu
 * The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
 * dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run

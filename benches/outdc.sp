@@ -20,6 +20,9 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* KLU solver (see benches/cmrr.sp): 8.6 CPU-minutes for the 60 runs against 15.7 with the default
+* solver, the same count of runs without an operating point (10 of 60)
+option klu
 * The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
 * dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
 * point that does not converge fails the run

@@ -16,6 +16,9 @@ vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
+* KLU solver (see benches/cmrr.sp): 12.3 min against 20.3 min in a whole sign-off run (pre-amplifier
+* extracted); settle_ms 128.2 against 128.3 ms
+option klu
 let half = @vdd[dc]/2
 let tck = 0.1
 stop when time > 0.1
