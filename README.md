@@ -40,7 +40,7 @@ OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of t
 ## Results
 
 Every figure below is from the whole sign-off run `signoff run signoff/subcia.toml` inside the
-fresh-clone `.ci/run` of 2026-12-25 on this design (ngspice 45, the SKY130 kit): the pre-amplifier
+fresh-clone `.ci/run` of 2026-12-25 (commit a10447d) on this design (ngspice 45, the SKY130 kit): the pre-amplifier
 as its extracted layout, every other block as transistors on the schematic; three corners (tt 1.8 V
 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc.
 "Worst" is over every corner, sample and common-mode level that the row names. Rows not met stand
@@ -52,9 +52,9 @@ in `signoff/pending`.
 | bw_upper | >= 10 kHz | 16.7 kHz ss_cold; 18.5 kHz tt; 20.8 kHz ff_hot | `ac` | met |
 | hp_corner | 5-50 Hz | 11.9 Hz ss_cold; 12.4 tt; 12.5 ff_hot | `ac` | met |
 | hp_peak (project's own) | <= 0.5 dB | 2.20 dB ff_hot; 2.10 tt; 1.90 ss_cold | `ac` | not met |
-| cmrr_50hz | >= 66 dB | 72.6 dB ss_cold vcm 0.7 V; 78.3 dB tt; 82.7 dB ff_hot, over the 90 of 120 runs that find an operating point; 30 find none (tt 16, ff_hot 13, ss_cold 1) | `cmrr` | not measured in every run |
+| cmrr_50hz | >= 66 dB | 72.6 dB ss_cold vcm 0.7 V; 78.3 dB tt; 82.7 dB ff_hot, over the 85 of 120 runs that find an operating point; 35 find none (tt 17, ff_hot 15, ss_cold 3) | `cmrr` | not measured in every run |
 | cmrr_50hz_stretch | >= 80 dB | as above | `cmrr` | not met (stretch) |
-| cmrr_50hz_offset (project's own) | >= 66 dB | 68.7 dB ss_cold vcm 0.7 V; 70.3 dB ff_hot; 72.5 dB tt, same 90 runs | `cmrr` | not measured in every run |
+| cmrr_50hz_offset (project's own) | >= 66 dB | 68.7 dB ss_cold vcm 0.7 V; 70.3 dB ff_hot; 72.5 dB tt, same 85 runs | `cmrr` | not measured in every run |
 | out_dc | <= 20 mV | 12.6 mV ss_cold, over the 50 of 60 runs that find an operating point; 10 find none (tt 4, ff_hot 5, ss_cold 1) | `outdc` | not measured in every run |
 | noise | <= 20 uVrms | 9.61 uVrms tt; 9.24 ss_cold | `noise` | met |
 | noise_stretch | <= 10 uVrms | 9.61 uVrms tt | `noise` | met (stretch) |
@@ -72,8 +72,9 @@ in `signoff/pending`.
 Where an operating point is found, every CMRR figure meets its limit: the design changes that
 brought CMRR from 59.6 dB (worst, with offset 55.6 dB) to these figures, and the split of the
 common-mode error into its terms, are in `doc/failures.md`. What keeps the mismatch rows open is
-numerical: in a quarter of the cmrr runs ngspice's gmin stepping, which every operating point here
-needs, meets a fold through the latched state and fails (`doc/failures.md`).
+numerical: in 35 of the 120 cmrr runs ngspice's gmin stepping, which every operating point here
+needs, meets a fold through the latched state and fails (`doc/failures.md`, with the options,
+nodesets and circuit trials tried on it).
 
 ![pre-amplifier layout (GDS from layout/preamp.tcl; make layout-png)](doc/preamp_layout.png)
 
@@ -115,12 +116,13 @@ and fails on a missing tool or kit.
 `.ci/run` installs the packages, builds everything from source (netlists and the layout), runs
 `make test`, then `signoff run` whole on `signoff/preamp.toml` (SIGNOFF PASS) and on
 `signoff/subcia.toml` (SIGNOFF OPEN: everything that fails is in `signoff/pending`). On a fresh
-clone with an empty HOME it took 52 min 35 s on 8 cores (2026-12-25; 257 CPU-minutes, nothing
-else running), over the 30 min aim and within CI's 120 min: the sign-off of subcia.toml ran its
-benches in the order of the rows, so the 120 cmrr runs (~75 s each with the pre-amplifier
-extracted, 12 operating points through gmin stepping) came first and the one settle transient
-(20 min with the extracted pre-amplifier) started 22 minutes in; its planted faults took 10 min
-more. Other targets: `make bypass` (a design-review run, figures in `doc/design_review.rst`),
+clone with an empty HOME it took 25 min 30 s on 8 cores (2026-12-25, commit a10447d, nothing else
+running; the sign-off of subcia.toml 24 min 37 s of it, its planted faults 23 s), within the 30 min
+aim. The long benches (cmrr, outdc, func, settle) use ngspice's KLU solver, which gives the same
+figures in 0.5-0.6 of the time (`doc/failures.md`); the 120 cmrr runs come first in the order of
+the rows, and the one settle transient (12 min with the extracted pre-amplifier) starts after them.
+On 2 cores the same work (~130 CPU-minutes; estimated, not run) would take about an hour, within
+CI's 120 min. Other targets: `make bypass` (a design-review run, figures in `doc/design_review.rst`),
 `make iref-absent` (the iref_absent rows' bench at the three corners), `make cmrr-terms` (the cmrr
 bench on the schematic with the copies' Vds margins), `make layout` (the pre-amplifier's GDS and
 its LVS schematic in build/layout; `make test` runs it) and `make layout-png`.

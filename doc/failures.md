@@ -457,6 +457,17 @@ listed first (which, it turned out, does not change the order of the runs). With
 runs in the order of the locked rows, not of the benches, so settle (20 min) starts after the cmrr
 runs, 22 minutes in. Still over the aim.
 
+**KLU for time; `.noise` does not run under it.** ngspice's KLU solver gave every cmrr figure of a
+run to its last digit in 57 s against 79 s. Set in the sign-off's options for every bench, it took
+the fresh-clone `.ci/run` to 24 min 24 s, but both noise runs failed ("Noise simulation is not
+(yet) supported with 'option KLU'"), which fails the noise row. Fix: `option klu` in the .control of
+the four long benches only (cmrr, outdc, func, settle). Same-design whole runs, default solver
+against KLU: settle 20.3 against 12.3 min, func 35.8 against 20.5 CPU-minutes, outdc 15.7 against
+8.6, cmrr 146.6 against 75.1 (that run lost 35 cmrr runs to the fold instead of 30, and a lost run
+ends in seconds). The planted servo fault is now read by gain_1k (three short ac runs) instead of
+the six func transients: the faults check took 19 s instead of 10 min. With both, the fresh-clone
+`.ci/run` (commit a10447d) took 25 min 30 s, within the 30 min aim.
+
 ## Schematics
 
 **Every leaf cell was drawn as a grid of devices joined by net labels alone, with no wires: a netlist
