@@ -99,10 +99,10 @@ signed off (`SIGNOFF OPEN` means that all that failed stands in `signoff/pending
 one ngspice thread each), and ends with one table of each row against its limit and signoff's
 verdict (`benches/report/spec_table.py`; a row missed and not pending, or not measured, fails the
 target). The rows with mismatch samples (cmrr, out_dc) are left out at the nominal sample; their
-figures are in the log above the table. It took 19 min 26 s wall (28 CPU-minutes) with `JOBS=8`
-on the 8-core machine with nothing else running (2026-12-25, this design, the pre-amplifier
-extracted): the one `settle` transient (~18 min, one ngspice thread) is the critical path, so more
-cores do not shorten it; the other ten benches take ~10 CPU-minutes together.
+figures are in the log above the table. It took 12 min 26 s wall (18 CPU-minutes) with `JOBS=8`
+on the 8-core machine with nothing else running (2026-12-25, commit 977a93f, the pre-amplifier
+extracted): the one `settle` transient (12.3 min, one ngspice thread) is the critical path, so more
+cores do not shorten it; the other ten benches take ~6 CPU-minutes together.
 
 `make crossings` runs each block's shortest bench (and the DDCC's and the servo's DC benches) once
 at tt and at three crossings of the specification's ranges (ss 1.62 V 0 C with res/cap low; ff
