@@ -24,7 +24,7 @@ xdut vdd 0 inp inn out iref en byp clk subcia
 vprobe prb 0 dc {probe}
 .control
 * KLU, ngspice's sparse solver: on one run (tt, vcm 0.3 V, sample 1, pre-amplifier extracted) 57 s
-* against 79 s with the default solver, every printed figure the same to its last digit
+* against 79 s with the default solver, every printed figure the same to five digits
 option klu
 * The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
 * dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating

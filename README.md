@@ -40,9 +40,10 @@ OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of t
 ## Results
 
 Every figure below is from the whole sign-off run `signoff run signoff/subcia.toml` inside the
-fresh-clone `.ci/run` of 2026-12-25 (commit a10447d) on this design (ngspice 45, the SKY130 kit): the pre-amplifier
-as its extracted layout, every other block as transistors on the schematic; three corners (tt 1.8 V
-27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc.
+fresh-clone `.ci/run` of 2026-12-25 (commit a10447d) on this design (ngspice 45, the SKY130
+kit): the pre-amplifier as its extracted layout, every other block as transistors on the
+schematic; three corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), 20 fixed-seed
+mismatch samples on cmrr and outdc.
 "Worst" is over every corner, sample and common-mode level that the row names. Rows not met stand
 in `signoff/pending`.
 
@@ -119,7 +120,7 @@ and fails on a missing tool or kit.
 clone with an empty HOME it took 25 min 30 s on 8 cores (2026-12-25, commit a10447d, nothing else
 running; the sign-off of subcia.toml 24 min 37 s of it, its planted faults 23 s), within the 30 min
 aim. The long benches (cmrr, outdc, func, settle) use ngspice's KLU solver, which gives the same
-figures in 0.5-0.6 of the time (`doc/failures.md`); the 120 cmrr runs come first in the order of
+figures in 0.55-0.72 of the time (`doc/failures.md`); the 120 cmrr runs come first in the order of
 the rows, and the one settle transient (12 min with the extracted pre-amplifier) starts after them.
 On 2 cores the same work (~130 CPU-minutes; estimated, not run) would take about an hour, within
 CI's 120 min. Other targets: `make bypass` (a design-review run, figures in `doc/design_review.rst`),

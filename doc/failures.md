@@ -137,7 +137,7 @@ sample converged, the figures barely move: worst out_dc 12.1 mV (first cut), 11.
   within 0.03 dB of attempt 1's while the high-pass corner halves to 8 Hz, inside its 5-50 Hz. Every
   run above loses no more operating points than the first cut, and the cmrr run's six are a subset of
   its seven. servo_pm 86.5-87.4 deg (crossover 8.1-9.0 Hz), gain 39.71-40.02 dB, upper corner
-  16.7-20.7 kHz. The rest at the sizes kept (`signoff sim signoff/subcia.toml ...`, pre-amplifier
+  16.7-20.7 kHz. The rest at these sizes (`signoff sim signoff/subcia.toml ...`, pre-amplifier
   extracted): outdc at ss_cold (20 samples) loses sample 17, as the first cut does, worst 11.8 mV
   (12.6 first cut); cmrr at tt vcm 0.7 (20 samples) loses samples 6, 7, 8, 9, 12, 13, 16, 17 and 20,
   the first cut's nine in the last whole run, worst 78.3 dB; noise 8.87 uVrms tt, 8.62 ss_cold (9.61,
@@ -162,7 +162,7 @@ sample converged, the figures barely move: worst out_dc 12.1 mV (first cut), 11.
   of the drawn pre-amplifier); it also takes the settle row's margin from 172 ms to 56 ms, with FAST
   still tied low. A change of the servo's place in the specification is not the project's to make;
   the row stays open with attempt 2's figures as the best.
-- **With the KLU solver** (the sign-off options since, `klu` added; the same three commands, each
+- **With the KLU solver** (`option klu`, as the long benches now select it; the same three commands, each
   servo): first cut outdc tt 4 lost (6, 8, 12, 13), ff_hot 5 (6, 9, 12, 16, 20), cmrr tt vcm 0.3 8
   (4, 6, 7, 8, 12, 16, 17, 20); attempt 2 outdc tt 3 (6, 8, 12), ff_hot 6 (6, 9, 12, 16, 17, 20), cmrr
   6 (4, 6, 8, 16, 17, 20). Attempt 2 loses 15 of these 60 runs against 17, but one more than the
@@ -325,7 +325,7 @@ state (VMID within 50 mV of VDD/2) as the cmrr bench does. What remains is a cir
 gmin-stepping path has no fold: a defined state, under large shunts, for the DDCCs' class-AB gates
 and for FB, or a SHORT held until the servo's own bias is present, as the DDCC hold senses its own.
 
-**The fold, read again on the extracted pre-amplifier; three attempts that did not close it.** Run
+**The fold, read again on the extracted pre-amplifier; the attempts that did not close it.** Run
 folders: the 30 cmrr runs without an operating point of the last whole sign-off run (commit 71033c4),
 re-run by hand with `SPICE_USERINIT_DIR=<run>/spice ngspice -b run.sp`, their decks edited as said.
 - Where it folds (tt, vcm 0.3 V, sample 6, offset +30 mV): ops with a fixed rshunt (each through its
@@ -348,8 +348,8 @@ re-run by hand with `SPICE_USERINIT_DIR=<run>/spice ngspice -b run.sp`, their de
 - Attempt 3, SHORT held until a pA-level current can lift a node against the stepping shunt (a test
   only: a 300 pA source into a node SOK that gates a pull-up on SHORT, as a copy of the servo tail's
   417 pA would, so that SHORT releases below ~0.4 nS of shunt, past the fold): the 9 failing runs
-  (all ff_hot) that finished before the test was stopped still failed, and a sample that converged before (tt, vcm 0.3 V, sample 1) failed too. An
-  earlier form of the same test had the gate's sense inverted (SHORT held in the working state):
+  (all ff_hot) that finished before the test was stopped still failed, and a sample that converged
+  before (tt, vcm 0.3 V, sample 1) failed too. An earlier form of the same test had the gate's sense inverted (SHORT held in the working state):
   every run converged, but that is the DC-coupled amplifier, not the product. Not kept.
 - A size trial after these (test only): DDCC4's VBN diode branch (MB1, MB1C, MNBC, MNB) at 4x width, the
   sinks' mirror ratio and every density kept, so that the stepping shunt takes a quarter of the share
@@ -458,7 +458,7 @@ runs in the order of the locked rows, not of the benches, so settle (20 min) sta
 runs, 22 minutes in. Still over the aim.
 
 **KLU for time; `.noise` does not run under it.** ngspice's KLU solver gave every cmrr figure of a
-run to its last digit in 57 s against 79 s. Set in the sign-off's options for every bench, it took
+run to five digits (most to the last) in 57 s against 79 s. Set in the sign-off's options for every bench, it took
 the fresh-clone `.ci/run` to 24 min 24 s, but both noise runs failed ("Noise simulation is not
 (yet) supported with 'option KLU'"), which fails the noise row. Fix: `option klu` in the .control of
 the four long benches only (cmrr, outdc, func, settle). Same-design whole runs, default solver
