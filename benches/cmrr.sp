@@ -1,22 +1,9 @@
 * SUBCIA cmrr: CMRR at 50 Hz with 20 mV of common mode, servo closed, one mismatch sample a run.
-* Differential gain Ad at 50 Hz and common-mode gain Acm at 50 Hz, both by .ac at the settled
-* operating point. The 20 mV swing is taken quasi-statically (50 Hz is far below every inner pole;
-* the servo's response at 50 Hz is in the .ac): Acm is the worst of the small-signal gains at vcm,
-* vcm + 20 mV and vcm - 20 mV, which bounds the 50 Hz fundamental of the swing from above.
-* Done at electrode offset 0 (cmrr_db) and at +30 mV and -30 mV (cmrr_off_db, printed twice): with
-* offset, X2 (or X1) sinks 0.9 uA near the bottom of its range, where the Z copy is weakest.
-* Also written, for the post step's split of Acm into its terms: X1 - X2 and VOP - VOM over the
-* common mode, and the stage gains VOP - VOM over X1 - X2 and OUT over VOP - VOM. Printed here: the
-* Z1 output current at each offset (design review R1) and, with probe=1 on the schematic only
-* (`make cmrr-terms`; the extracted netlist's devices have other names), vds_margin_mv, the least
-* Vds - Vdsat of DDCC1's and DDCC2's X and Z copy devices (pull-ups, pull-downs and their cascodes)
-* over all nine operating points.
-* Post: benches/post/figures.py cmrr.
 .option num_threads=1
 .param vcm=0.5 voff=0 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0 probe=0
 .include benches/inc/frame.spice
-vdd  vdd 0 {vdd}
-ven  en  0 {vdd}
+vdd  vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+ven  en  0 dc {vdd} pwl(0 0 10u {vdd})
 vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
@@ -26,11 +13,15 @@ vprobe prb 0 dc {probe}
 * KLU, ngspice's sparse solver: on one run (tt, vcm 0.3 V, sample 1, pre-amplifier extracted) 57 s
 * against 79 s with the default solver, every printed figure the same to five digits
 option klu
-* The first argument 0 sets noopiter: ngspice skips the plain Newton attempt and starts with
-* dynamic gmin stepping, then source stepping; no transient-op fallback (zero step): an operating
-* point that does not converge fails the run
-optran 0 1 1 0 10u 0
+if $?pu_pass2 = 0
+.include benches/inc/powerup.spice
+end
+* The second pass: every operating point below starts from the power-up's end state (.nodeset).
+* Plain Newton first; gmin and source stepping stay as fallbacks; no transient op (zero step).
+optran 1 1 1 0 10u 0
 option keepopinfo
+* the bench's vectors in the constants plot, where the first pass's tran1 would otherwise hold them
+setplot const
 set wr_singlescale
 set wr_vecnames
 let offs = vector(3)
@@ -42,6 +33,7 @@ let dvs[2] = -0.02
 let vcm0 = @vcmsrc[dc]
 let vdsm = 1e3
 let probe_on = @vprobe[dc]
+let pu_dev = 0
 let k = 0
 foreach tag 0 p n
   let vo = offs[k]
@@ -61,8 +53,12 @@ foreach tag 0 p n
     setplot previous
     * the amplifier's working state, not the latched one (VMID pulled far from VDD/2, servo railed)
     let vmid_off = abs(v(xdut.vmid) - v(vdd)/2)
-    if vmid_off > 0.05
-      echo "cmrr: operating point is not the working state: VMID $&vmid_off V from VDD/2"
+    let out_dev = abs(v(out) - $pu_out_end)*1e3
+    if out_dev > pu_dev
+      let pu_dev = out_dev
+    end
+    if vmid_off > 0.05 or out_dev > 20
+      echo "cmrr: operating point is not the power-up's state: VMID $&vmid_off V from VDD/2, OUT $&out_dev mV from the power-up's end"
       quit 1
     end
     if j = 0
@@ -121,5 +117,7 @@ if probe_on > 0.5
   echo "vds_margin_mv = $&vdsm"
   echo "least margin at: $vdsm_at"
 end
+echo "pu_op_dev_mv = $&pu_dev"
+quit 0
 .endc
 .end

@@ -292,6 +292,26 @@ class Settling(unittest.TestCase):
             m.ready_time(t, [("ramp", t * 1e3, "final", 0.05)], 0.0)
 
 
+class Drift(unittest.TestCase):
+    def test_known(self):
+        t = np.linspace(0, 1, 101)
+        self.assertAlmostEqual(m.drift(t, 2 * t, 0.8), 0.4, places=9)
+        self.assertAlmostEqual(m.drift(t, -2 * t, 0.8), 0.4, places=9)
+
+    def test_only_the_last_part(self):
+        t = np.linspace(0, 1, 101)
+        y = np.where(t < 0.5, 5.0, 1.0) + np.where(t >= 0.9, 0.1, 0.0)
+        self.assertAlmostEqual(m.drift(t, y, 0.8), 0.1, places=9)
+
+    def test_outside_or_short_fails(self):
+        t = np.linspace(0, 1, 101)
+        for t0 in (-0.1, 1.0, 1.5, 0.995):
+            with self.assertRaises(m.MeasureError, msg=t0):
+                m.drift(t, t, t0)
+        with self.assertRaises(m.MeasureError):
+            m.drift(t, t[:-1], 0.5)
+
+
 class Noise(unittest.TestCase):
     def test_white(self):
         f = np.logspace(np.log10(5), 4, 121)
@@ -393,12 +413,56 @@ class Cli(unittest.TestCase):
             self.assertNotIn("hp_peak_db", r.stdout, k)
 
     def test_missing_input_fails(self):
-        for bench in ("ac", "cmrr", "func", "settle", "noise", "startup", "servo_pm", "xloop_pm"):
+        for bench in ("ac", "cmrr", "outdc", "func", "settle", "noise", "startup", "servo_pm", "xloop_pm"):
             r = self.run_cli(bench, tempfile.mkdtemp())
             self.assertEqual(r.returncode, 1, bench)
             self.assertNotIn(" = ", r.stdout, bench)
 
+    def write_powerup(self, d, out_drift_mv=0.05, vmid_drift_mv=0.01, t_end=0.25):
+        # OUT ramps linearly by out_drift_mv over the last 50 ms and VMID by vmid_drift_mv; before
+        # that OUT swings 0.8 V (the servo's start), which must not count.
+        t = np.linspace(0, t_end, 501)
+        last = t >= t_end - 0.05
+        vout = np.where(t < 0.1, 0.9 + 0.8 * np.sin(np.pi * t / 0.1), 0.9)
+        vout = vout + np.where(last, (t - (t_end - 0.05)) / 0.05 * out_drift_mv * 1e-3, 0)
+        vmid = 0.9 + np.where(last, -(t - (t_end - 0.05)) / 0.05 * vmid_drift_mv * 1e-3, 0)
+        write_table(os.path.join(d, "powerup.dat"), ["time", "pu_out", "pu_vmid", "pu_vdd"],
+                    [t, vout, vmid, np.full_like(t, 1.8)])
+
+    def test_powerup_drift_known(self):
+        d = tempfile.mkdtemp()
+        self.write_powerup(d, out_drift_mv=0.12, vmid_drift_mv=0.03)
+        r = self.run_cli("outdc", d)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        figs = dict(ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln)
+        self.assertAlmostEqual(float(figs["pu_out_drift_mv"]), 0.12, delta=0.005)
+        self.assertAlmostEqual(float(figs["pu_vmid_drift_mv"]), 0.03, delta=0.002)
+
+    def test_powerup_unsettled_fails(self):
+        for out_mv, vmid_mv in ((0.3, 0.01), (0.01, 0.3)):
+            d = tempfile.mkdtemp()
+            self.write_powerup(d, out_drift_mv=out_mv, vmid_drift_mv=vmid_mv)
+            r = self.run_cli("outdc", d)
+            self.assertEqual(r.returncode, 1, (out_mv, vmid_mv))
+            self.assertIn("not settled", r.stderr)
+
+    def test_powerup_short_record_fails(self):
+        d = tempfile.mkdtemp()
+        self.write_powerup(d, t_end=0.2)
+        r = self.run_cli("outdc", d)
+        self.assertEqual(r.returncode, 1)
+        self.assertNotIn(" = ", r.stdout)
+
+    def test_cmrr_needs_powerup(self):
+        d = tempfile.mkdtemp()
+        self.write_cmrr(d, lambda tag, sw: 1e-3)
+        os.remove(os.path.join(d, "powerup.dat"))
+        r = self.run_cli("cmrr", d)
+        self.assertEqual(r.returncode, 1)
+        self.assertNotIn("cmrr_db", r.stdout)
+
     def write_cmrr(self, d, acm_of, xd=1e-4, pd=3e-4):
+        self.write_powerup(d)
         for tag in ("0", "p", "n"):
             write_table(os.path.join(d, f"ad_{tag}.dat"),
                         ["frequency", "adr", "adi", "gxr", "gxi", "a2r", "a2i"],
@@ -444,6 +508,7 @@ class Cli(unittest.TestCase):
 
     def test_cmrr_old_columns_fail(self):
         d = tempfile.mkdtemp()
+        self.write_powerup(d)
         for tag in ("0", "p", "n"):
             write_table(os.path.join(d, f"ad_{tag}.dat"), ["frequency", "adr", "adi"], [[50], [99.0], [-5.0]])
             for sw in ("0", "p", "n"):

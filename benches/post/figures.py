@@ -72,6 +72,7 @@ def bench_cmrr(d):
     the CMRR it alone would give (Ad over the term): cm_pairs (X1 - X2, the DDCC input pairs),
     cm_copies (the Z copies and R1), cm_stage2 (DDCC3, the servo and VMID).
     """
+    powerup(d)
     for tag, name in (("0", "cmrr_db"), ("p", "cmrr_off_db"), ("n", "cmrr_off_db")):
         t = m.load_table(path(d, f"ad_{tag}.dat"), ["adr", "adi", "gxr", "gxi", "a2r", "a2i"], min_rows=1)
         if len(t["scale"]) != 1:
@@ -96,6 +97,34 @@ def bench_cmrr(d):
         terms = m.cm_terms(*swing[worst_sw], g_xz, a2)
         for k in ("pairs", "copies", "stage2"):
             out(f"cm_{k}_{tag}_db", 20 * math.log10(a_d / max(abs(terms[k]), 1e-30)))
+
+
+# The power-up of the cmrr and outdc decks (benches/inc/powerup.spice): a 250 ms record; the drift of
+# OUT and of VMID over its last 50 ms must stay within 0.2 mV (1 % of out_dc's 20 mV). At ss_cold, the
+# slowest corner, OUT comes within 1 mV of its end value by 157 ms (20 samples); the last 50 ms start
+# 43 ms later, over three of the servo's time constants (~13 ms at its 12 Hz corner).
+POWERUP_S = 0.25
+POWERUP_LAST_S = 0.05
+POWERUP_DRIFT_MV = 0.2
+
+
+def powerup(d):
+    """Drift of OUT and VMID over the power-up's last 50 ms; fails a record that is short or unsettled."""
+    t = m.load_table(path(d, "powerup.dat"), ["pu_out", "pu_vmid"])
+    tt = t["scale"]
+    if tt[-1] < POWERUP_S * (1 - 1e-6):
+        raise m.MeasureError(f"powerup.dat ends at {tt[-1]:.4g} s, before {POWERUP_S} s")
+    for name, col in (("pu_out_drift_mv", "pu_out"), ("pu_vmid_drift_mv", "pu_vmid")):
+        dr = m.drift(tt, t[col], tt[-1] - POWERUP_LAST_S) * 1e3
+        out(name, dr)
+        if dr > POWERUP_DRIFT_MV:
+            raise m.MeasureError(f"the power-up has not settled: {name} {dr:.4g} mV over the last "
+                                 f"{POWERUP_LAST_S * 1e3:.0f} ms (at most {POWERUP_DRIFT_MV} mV)")
+
+
+def bench_outdc(d):
+    """The power-up's drift figures (err_mv and the rest are printed by the deck itself)."""
+    powerup(d)
 
 
 def bench_func(d):
@@ -190,6 +219,7 @@ BENCHES = {
     "startup": bench_startup,
     "ac": bench_ac,
     "cmrr": bench_cmrr,
+    "outdc": bench_outdc,
     "func": bench_func,
     "settle": bench_settle,
     "servo_pm": bench_servo_pm,

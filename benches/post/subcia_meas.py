@@ -248,6 +248,23 @@ def settle_time(t, y, target, tol, window, t_from, hold, step=None):
     return t_in - t_from
 
 
+def drift(t, y, t0):
+    """Largest minus smallest y over the record's part from t0 to its end (a settled record's drift).
+
+    The part must hold at least 3 samples; t0 must lie inside the record.
+    """
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if len(y) != len(t):
+        raise MeasureError(f"{len(y)} samples against {len(t)} times")
+    if not (t[0] <= t0 < t[-1]):
+        raise MeasureError(f"the record ({t[0]:.4g} to {t[-1]:.4g} s) does not hold {t0:.4g} s")
+    part = y[t >= t0]
+    if len(part) < 3:
+        raise MeasureError(f"{len(part)} samples from {t0:.4g} s to the end")
+    return float(part.max() - part.min())
+
+
 def ready_time(t, signals, t_from):
     """Time from t_from after which every signal stays within its band.
 
