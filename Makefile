@@ -32,7 +32,7 @@ CONFIG   := signoff/subcia.toml
 SIM      := signoff sim $(CONFIG)
 TT_BENCHES := ac outdc noise idd servo_pm xloop_pm startup cmrr func settle model model_ecg logic flow
 
-.PHONY: all setup netlist layout layout-png datasheet-plots area test unit typical crossings bypass iref-absent cmrr-terms logic flow flow-png logic-gates model model-plots clean
+.PHONY: all setup netlist layout layout-png datasheet-plots area test unit typical crossings bypass enlow iref-absent cmrr-terms cmrr-schematic logic flow flow-png logic-gates model model-plots clean
 all: netlist layout
 
 netlist: $(NETLISTS) $(CTRL_SO)
@@ -137,9 +137,21 @@ bypass: netlist
 # The cmrr rows' bench on the schematic with probe=1: beside each CMRR and its terms, vds_margin_mv
 # (the extracted pre-amplifier's devices carry other names, so the sign-off's runs print no margin).
 # 120 runs; the figures go in doc/failures.md.
+# The cmrr rows on the schematic (the sign-off runs them with the pre-amplifier extracted): the same
+# 120 runs at the three corners, 20 fixed-seed samples, both vcm ends; spec_table.py prints the rows.
+cmrr-schematic: netlist
+	@rm -rf build/cmrr_schematic
+	$(SIM) cmrr --schematic --corner tt,ss_cold,ff_hot --samples 20 --at vcm=0.3,0.7 \
+	  -j $(JOBS) --out build/cmrr_schematic | tee build/cmrr_schematic.log
+	python3 benches/report/spec_table.py build/cmrr_schematic/spec --config $(CONFIG) --pending signoff/pending
+
 cmrr-terms: netlist layout
 	$(SIM) cmrr --schematic --corner tt,ss_cold,ff_hot --samples 20 --at vcm=0.3,0.7 --at probe=1 \
 	  -j $$(nproc) --out build/cmrr_terms | tee build/cmrr_terms.log
+
+# The amplifier off (EN low) at the three corners: supply current and OUT's state, for the datasheet.
+enlow: netlist
+	@for c in tt ss_cold ff_hot; do $(SIM) enlow --corner $$c; done | tee build/enlow.log
 
 iref-absent: netlist
 	@for c in tt ss_cold ff_hot; do $(SIM) iref_absent --corner $$c; done | tee build/iref_absent.log

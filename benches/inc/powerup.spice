@@ -7,6 +7,9 @@
 * chip's rule for a CLK stopped through all of EN, so the servo settles at its normal rate.
 alter @vclk[pulse] = [ 0 0 1 10n 10n 15.25u 30.52u ]
 save v(out) v(xdut.vmid) v(vdd)
+* Gear integration: the trapezoidal rule's step-to-step ringing on OUT (0.4 mV at 1 ms steps, outdc
+* tt sample 2) would read as drift
+option method=gear
 tran 1m 250m uic
 if $sim_status <> 0
   echo "powerup: the transient failed"

@@ -88,8 +88,9 @@ ngspice thread a run; the long benches use the KLU solver.
 | bench | what it does | rows |
 |---|---|---|
 | ac | .ac 0.1 Hz-1 MHz of OUT / (INP - INN), servo closed, no offset, vcm 0.5 V | gain_1k, bw_upper, hp_corner, hp_peak |
-| cmrr | .ac at 50 Hz: Ad and the worst Acm of vcm and vcm +/- 20 mV, at offset 0 and +/-30 mV; one sample a run; vcm 0.3 and 0.7 V | cmrr_50hz, cmrr_50hz_offset |
-| outdc | operating point with +30 mV and -30 mV of offset (the servo settled), one sample a run | out_dc |
+| cmrr | power-up, then .ac at 50 Hz: Ad and the worst Acm of vcm and vcm +/- 20 mV, at offset 0 and +/-30 mV; one sample a run; vcm 0.3 and 0.7 V | cmrr_50hz, cmrr_50hz_offset |
+| outdc | power-up, then the operating point with +30 mV and -30 mV of offset (the servo settled), one sample a run | out_dc |
+| enlow | EN held low: the operating point, then a 200 ms transient from nothing (`make enlow`) | none (this sheet's EN-low figures) |
 | noise | .noise 5 Hz-10 kHz, input-referred density integrated over 10 Hz-5 kHz, leads included | noise |
 | idd | supply current averaged over 2 ms of a settled transient, +30 mV offset, CLK running | idd |
 | servo_pm | servo loop broken at the OTA's gate (exact voltage injection), +30 mV offset | servo_pm |
@@ -100,6 +101,39 @@ ngspice thread a run; the long benches use the KLU solver.
 | iref_absent | supply ramp with EN high and the IREF pin open | iref_absent, iref_absent_peak |
 | model, model_ecg | the model's block benches and the model (Icarus) against the transistors | model_gain, model_ecg_length, model_ecg_hum |
 | logic, flow | the settle logic's self-checking bench and reset test (Icarus); its OpenROAD flow | logic_bench, logic_reset, flow_* |
+
+**Operating points from a power-up (cmrr, outdc).** Each run of these benches first powers the
+amplifier up from nothing (`benches/inc/powerup.spice`): VDD and EN ramp from 0 V in 10 us with every
+node at 0 V, the leads at vcm and the offset applied, CLK held low for the whole record (so FAST
+stays 0, the chip's rule for a CLK stopped through all of EN), for 250 ms. The node voltages at the
+end are written by ngspice's `wrnodev` and read back as `.nodeset` lines of a second pass of the
+same deck, whose operating points are then found by plain Newton (gmin and source stepping only as
+fallbacks, no transient operating point). The post step prints the drift of OUT and of VMID over the
+record's last 50 ms (`pu_out_drift_mv`, `pu_vmid_drift_mv`) and fails the run above 0.2 mV (1 % of
+out_dc's 20 mV): at ss_cold, the slowest corner, OUT comes within 1 mV of its end value by 157 ms in
+each of the 20 samples (run below), so the window starts over three servo time constants later.
+Every later operating point (each offset and common-mode step) must stay in the power-up's state:
+VMID within 50 mV of VDD/2 and OUT within 20 mV of the power-up's end value, else the run fails; the
+deck prints the largest such OUT move as `pu_op_dev_mv`.
+
+**cmrr.** Ad at 50 Hz and Acm at 50 Hz, both by .ac at the power-up's operating point. The 20 mV
+swing is taken quasi-statically (50 Hz is far below every inner pole; the servo's response at 50 Hz
+is in the .ac): Acm is the worst of the small-signal gains at vcm, vcm + 20 mV and vcm - 20 mV,
+which bounds the 50 Hz fundamental of the swing from above. Done at electrode offset 0 (cmrr_db)
+and at +30 mV and -30 mV (cmrr_off_db, printed twice): with offset, X2 (or X1) sinks 0.9 uA near the
+bottom of its range, where the Z copy is weakest. Also written for the post step's split of Acm
+into its terms: X1 - X2 and VOP - VOM over the common mode, and the stage gains VOP - VOM over
+X1 - X2 and OUT over VOP - VOM (the budget below). Printed: the Z1 output current at each offset
+(`iz1_*_na`, design review R1) and, with probe=1 on the schematic only (`make cmrr-terms`; the
+extracted netlist's devices carry other names), `vds_margin_mv`, the least Vds - Vdsat of DDCC1's and
+DDCC2's X and Z copy devices (pull-ups, pull-downs and their cascodes) over all nine operating points.
+
+**outdc.** |OUT - VDD/2| at the operating point with +30 mV and with -30 mV of electrode offset (the
+power-up runs at +30 mV): the servo is an integrator, so at DC it holds CS at the offset and nulls
+its own input. Printed beside err_mv (design review R2, R3): the OTA's input error TAP - VMID
+(`ota_in_uv`), the voltage held on CS, FB - VOM (`vcs_mv`), VMID's own error against VDD/2
+(`vmid_err_mv`), and `ijfb_pa`, the net junction current into FB (FB's p+ cascode drain brings
+current in; its n+ cascode drain and the SHORT switch's take it out).
 
 ## Results
 
