@@ -377,6 +377,31 @@ re-run by hand with `SPICE_USERINIT_DIR=<run>/spice ngspice -b run.sp`, their de
   limits at ff_hot), and a sink row of shorter or stacked units to keep the area.
 The rows stay open with the figures of the runs that converge.
 
+**The latched state is not a state of the circuit; the operating points from a power-up.** What the
+power-up runs show (cmrr and outdc decks, pre-amplifier extracted, KLU, one thread): a transient
+from nothing (VDD and EN ramped from 0 V in 10 us, every node at 0 V, leads at vcm, CLK held low so
+that FAST stays 0) ends in the working state in every sample, those that gmin stepping lost
+included (tt vcm 0.3 V samples 4 and 6: all nine operating points found, CMRR 82.98 and 86.39 dB).
+The latched branch exists only under gmin stepping's shunts, which collapse each DDCC's nA-level
+sink bias VBN so that nothing drives GP. Fix: the cmrr and outdc benches power the amplifier up for
+250 ms (`benches/inc/powerup.spice`), write the end state with `wrnodev`, read it back as `.nodeset`
+lines of a second pass of the same deck (`benches/inc/nodeset_pass.sh`), and find every operating
+point by plain Newton from there; gminfactor left the sign-off options. Runs that had converged
+before read the same CMRR to the printed digits (tt vcm 0.3 V samples 1, 2, 3, 5), because the
+second pass draws the same mismatch (`.option seed` is in the deck). Every run then measured
+(`signoff sim signoff/subcia.toml cmrr --corner tt,ss_cold,ff_hot --samples 20 --at vcm=0.3,0.7
+-j 4`, first-cut servo): 120 of 120 cmrr runs, worst 72.57 dB, with offset 68.74 dB; outdc
+(`--corner ss_cold,ff_hot --samples 20`) 40 of 40, worst 12.55 mV; another draw of samples
+(`--seed 7`, tt, vcm 0.3 V, cmrr and outdc) 40 of 40, worst 80.13 dB, 74.13 dB and 8.94 mV.
+A power-up run costs 25-35 CPU-s against ~55 s for the gmin-stepping cmrr run.
+- First cut of the power-up: CLK's pulse, held at 0 V by its amplitude alone, still set breakpoints at
+  each of its 10 ns edges, so the transient took ~0.8 us steps (20 ms in 98 s); fix: the pulse's
+  delay past the record's end (20 ms in 13 s).
+- The first pass's operating point at t = 0 put the 50 nA bench reference across its 1 GOhm (50 V
+  on IREF with VDD at 0 V); fix: `uic`, every node from 0 V, as in the startup bench.
+- With the trapezoidal rule OUT rang step to step by 0.4 mV at 1 ms steps (outdc tt sample 2), read
+  as drift over the bound; fix: Gear integration for the power-up (drift 0.0009 mV in the same run).
+
 **X-loop lobe at 1.3 MHz after the CMRR changes (DDCC1, 0.0 dB at ss_cold with the extracted
 pre-amplifier; a design review measured 20 deg and ringing at 1.6 MHz after a 50 nA step).** Symptom:
 `xloop_pm` (`signoff sim ... xloop_pm --corner tt,ss_cold,ff_hot`, extracted) read DDCC1 at 102-112
