@@ -4,22 +4,6 @@ K {}
 V {}
 S {}
 E {}
-N -120 0 180 0 {}
-N 180 0 320 0 {}
-N 320 0 800 0 {}
-N 800 0 900 0 {}
-N 900 0 1400 0 {}
-N 1400 0 2070 0 {}
-N 2070 0 2470 0 {}
-N 2470 0 3180 0 {}
-N 3180 0 3750 0 {}
-N 3750 0 4480 0 {}
-N -120 920 320 920 {}
-N 320 920 800 920 {}
-N 800 920 1820 920 {}
-N 1820 920 2720 920 {}
-N 2720 920 3750 920 {}
-N 3750 920 4480 920 {}
 N 180 0 180 50 {}
 N 180 50 180 80 {}
 N 180 110 180 150 {}
@@ -28,199 +12,109 @@ N 250 80 250 150 {}
 N 220 80 250 80 {}
 N 250 80 280 80 {}
 N -20 150 180 150 {}
-N 320 0 320 50 {}
-N 320 50 320 80 {}
-N 320 110 320 400 {}
-N 320 400 320 600 {}
-N 320 600 320 650 {}
 N 260 600 320 600 {}
 N 260 600 260 680 {}
 N 260 680 280 680 {}
-N 320 680 410 680 {}
-N 320 710 320 750 {}
-N 320 750 320 785 {}
-N 320 785 320 810 {}
-N 320 785 380 785 {}
-N 380 785 380 840 {}
-N 360 840 380 840 {}
-N 380 840 760 840 {}
-N 320 840 320 870 {}
-N 320 870 320 920 {}
-N 800 840 800 870 {}
-N 800 870 800 920 {}
-N 800 0 800 50 {}
-N 800 110 800 120 {}
-N 800 120 800 130 {}
-N 800 190 800 200 {}
-N 800 200 800 210 {}
-N 800 270 800 280 {}
-N 800 280 800 290 {}
-N 800 350 800 360 {}
-N 800 360 800 370 {}
-N 800 430 800 440 {}
-N 800 440 800 450 {}
-N 800 510 800 520 {}
-N 800 520 800 530 {}
-N 800 590 800 600 {}
-N 800 600 800 610 {}
-N 800 670 800 690 {}
-N 800 690 800 710 {}
-N 800 770 800 790 {}
-N 800 790 800 810 {}
-N 740 80 740 160 {}
-N 740 160 740 240 {}
-N 740 240 740 320 {}
-N 740 320 740 400 {}
-N 740 400 740 480 {}
-N 740 480 740 560 {}
-N 740 560 740 640 {}
-N 740 640 740 740 {}
-N 740 740 740 790 {}
-N 740 790 770 790 {}
-N 770 790 800 790 {}
-N 740 80 760 80 {}
-N 740 160 760 160 {}
-N 740 240 760 240 {}
-N 740 320 760 320 {}
-N 740 400 760 400 {}
-N 740 480 760 480 {}
-N 740 560 760 560 {}
-N 740 640 760 640 {}
-N 740 740 760 740 {}
-N 900 0 900 80 {}
-N 900 80 900 160 {}
-N 900 160 900 240 {}
-N 900 240 900 320 {}
-N 900 320 900 400 {}
-N 900 400 900 480 {}
-N 900 480 900 560 {}
-N 900 560 900 640 {}
-N 900 640 900 740 {}
-N 800 80 900 80 {}
-N 800 160 900 160 {}
-N 800 240 900 240 {}
-N 800 320 900 320 {}
-N 800 400 900 400 {}
-N 800 480 900 480 {}
-N 800 560 900 560 {}
-N 800 640 900 640 {}
-N 800 740 900 740 {}
-N 1400 0 1400 50 {}
-N 1400 50 1400 80 {}
-N 1400 110 1400 150 {}
-N 1400 150 1600 150 {}
-N 1600 150 1600 170 {}
-N 1600 150 1880 150 {}
-N 1880 150 1880 170 {}
-N 1880 150 1960 150 {}
-N 1960 150 2000 150 {}
-N 2000 80 2000 150 {}
-N 2000 80 2030 80 {}
-N 1600 230 1600 250 {}
-N 1600 250 1880 250 {}
-N 1880 230 1880 250 {}
-N 1530 250 1600 250 {}
-N 1600 200 1690 200 {}
-N 1790 200 1880 200 {}
-N 2510 80 2540 80 {}
-N 2540 80 2540 150 {}
-N 2540 150 2620 150 {}
-N 2620 150 2700 150 {}
-N 2700 150 2700 170 {}
-N 2700 150 2980 150 {}
-N 2980 150 2980 170 {}
-N 2980 150 3180 150 {}
-N 3180 110 3180 150 {}
-N 2700 230 2700 250 {}
-N 2700 250 2980 250 {}
-N 2980 230 2980 250 {}
-N 2980 250 3060 250 {}
-N 2700 200 2790 200 {}
-N 2890 200 2980 200 {}
-N 3180 0 3180 50 {}
-N 3180 50 3180 80 {}
-N 2070 0 2070 50 {}
-N 2070 50 2070 80 {}
-N 2470 0 2470 50 {}
-N 2470 50 2470 80 {}
-N 2070 110 2070 200 {}
-N 2070 200 2270 200 {}
-N 2270 200 2470 200 {}
-N 2470 110 2470 200 {}
-N 2270 200 2270 260 {}
-N 2270 260 2270 300 {}
-N 1820 300 2270 300 {}
-N 2270 300 2720 300 {}
-N 1820 300 1820 350 {}
-N 1760 380 1780 380 {}
-N 1820 380 1910 380 {}
-N 2720 300 2720 350 {}
+N 2400 0 2400 50 {}
+N 2400 50 2400 80 {}
+N 2400 110 2400 150 {}
+N 2400 150 2600 150 {}
+N 2600 150 2600 170 {}
+N 2600 150 2880 150 {}
+N 2880 150 2880 170 {}
+N 2880 150 2960 150 {}
+N 2960 150 3000 150 {}
+N 3000 80 3000 150 {}
+N 3000 80 3030 80 {}
+N 2600 230 2600 250 {}
+N 2600 250 2880 250 {}
+N 2880 230 2880 250 {}
+N 2530 250 2600 250 {}
+N 2600 200 2690 200 {}
+N 2790 200 2880 200 {}
+N 3510 80 3540 80 {}
+N 3540 80 3540 150 {}
+N 3540 150 3620 150 {}
+N 3620 150 3700 150 {}
+N 3700 150 3700 170 {}
+N 3700 150 3980 150 {}
+N 3980 150 3980 170 {}
+N 3980 150 4180 150 {}
+N 4180 110 4180 150 {}
+N 3700 230 3700 250 {}
+N 3700 250 3980 250 {}
+N 3980 230 3980 250 {}
+N 3980 250 4060 250 {}
+N 3700 200 3790 200 {}
+N 3890 200 3980 200 {}
+N 4180 0 4180 50 {}
+N 4180 50 4180 80 {}
+N 3070 0 3070 50 {}
+N 3070 50 3070 80 {}
+N 3470 0 3470 50 {}
+N 3470 50 3470 80 {}
+N 3070 110 3070 200 {}
+N 3070 200 3270 200 {}
+N 3270 200 3470 200 {}
+N 3470 110 3470 200 {}
+N 3270 200 3270 260 {}
+N 3270 260 3270 300 {}
+N 2820 300 3270 300 {}
+N 3270 300 3720 300 {}
+N 2820 300 2820 350 {}
 N 2760 380 2780 380 {}
-N 2630 380 2720 380 {}
-N 1820 410 1820 600 {}
-N 1820 600 1820 760 {}
-N 1820 760 1820 810 {}
-N 1760 760 1820 760 {}
-N 1760 760 1760 840 {}
-N 1760 840 1780 840 {}
-N 1710 840 1760 840 {}
-N 1820 840 1820 870 {}
-N 1820 870 1820 920 {}
-N 2720 410 2720 600 {}
-N 2720 600 2720 760 {}
-N 2720 760 2720 810 {}
-N 2720 760 2780 760 {}
-N 2780 760 2780 840 {}
+N 2820 380 2910 380 {}
+N 3720 300 3720 350 {}
+N 3760 380 3780 380 {}
+N 3630 380 3720 380 {}
+N 2820 410 2820 600 {}
+N 2820 600 2820 760 {}
+N 2820 760 2820 810 {}
+N 2760 760 2820 760 {}
+N 2760 760 2760 840 {}
 N 2760 840 2780 840 {}
-N 2780 840 3710 840 {}
-N 2720 840 2720 870 {}
-N 2720 870 2720 920 {}
-N 3750 0 3750 50 {}
-N 3750 50 3750 80 {}
-N 3750 110 3750 230 {}
-N 3750 230 3750 350 {}
-N 3750 380 3840 380 {}
-N 3750 410 3750 440 {}
-N 3750 440 3750 480 {}
-N 3750 480 3750 600 {}
-N 3750 600 3750 670 {}
-N 3750 700 3840 700 {}
-N 3750 730 3750 770 {}
-N 3750 770 3750 810 {}
-N 3750 840 3750 870 {}
-N 3750 870 3750 920 {}
-N 3630 480 3630 510 {}
-N 3630 480 3750 480 {}
-N 3630 570 3630 600 {}
-N 3630 600 3750 600 {}
-N 3540 540 3630 540 {}
-N 3750 480 4280 480 {}
-N 4280 80 4280 480 {}
-N 3790 80 4280 80 {}
-N 4280 80 4440 80 {}
-N 4480 0 4480 50 {}
-N 4480 50 4480 80 {}
-N 4480 110 4480 230 {}
-N 4480 230 4480 350 {}
-N 4480 380 4570 380 {}
-N 4480 410 4480 540 {}
-N 4480 540 4480 670 {}
-N 4480 700 4570 700 {}
-N 4480 730 4480 770 {}
-N 4480 770 4480 810 {}
-N 4480 840 4480 870 {}
-N 4480 870 4480 920 {}
-N 4480 540 4700 540 {}
-N 4700 540 5000 540 {}
-N 5000 540 5250 540 {}
-N 5250 540 5420 540 {}
-N 5000 540 5000 590 {}
-N 5000 650 5000 700 {}
-N 5250 540 5250 590 {}
-N 5250 650 5250 700 {}
-N 5000 700 5250 700 {}
-N 5250 700 5420 700 {}
-N 5250 620 5340 620 {}
+N 2710 840 2760 840 {}
+N 2820 840 2820 870 {}
+N 2820 870 2820 920 {}
+N 3720 410 3720 600 {}
+N 3720 600 3720 760 {}
+N 3720 760 3720 810 {}
+N 3720 760 3780 760 {}
+N 3780 760 3780 840 {}
+N 3760 840 3780 840 {}
+N 3780 840 4710 840 {}
+N 3720 840 3720 870 {}
+N 3720 870 3720 920 {}
+N 4750 0 4750 50 {}
+N 4750 50 4750 80 {}
+N 4750 110 4750 230 {}
+N 4750 230 4750 350 {}
+N 4750 380 4840 380 {}
+N 4750 410 4750 440 {}
+N 4750 440 4750 480 {}
+N 4750 480 4750 600 {}
+N 4750 600 4750 670 {}
+N 4750 700 4840 700 {}
+N 4750 730 4750 770 {}
+N 4750 770 4750 810 {}
+N 4750 840 4750 870 {}
+N 4750 870 4750 920 {}
+N 4630 480 4750 480 {}
+N 4630 600 4750 600 {}
+N 4750 480 5280 480 {}
+N 5280 80 5280 480 {}
+N 4790 80 5280 80 {}
+N 5280 80 5440 80 {}
+N 6900 540 7200 540 {}
+N 7200 540 7450 540 {}
+N 7450 540 7620 540 {}
+N 7200 540 7200 590 {}
+N 7200 650 7200 700 {}
+N 7450 540 7450 590 {}
+N 7450 650 7450 700 {}
+N 7200 700 7450 700 {}
+N 7450 700 7620 700 {}
+N 7450 620 7540 620 {}
 N -120 1120 220 1120 {}
 N 220 1120 670 1120 {}
 N 670 1120 1170 1120 {}
@@ -336,41 +230,23 @@ N 3960 1200 3980 1200 {}
 N 3960 1480 3980 1480 {}
 N 4020 1390 4160 1390 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 80 0 1 {name=MB L=10 W=240 nf=120 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 80 0 0 {name=MTN L=10 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2490 80 0 1 {name=MTF L=10 W=32 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 200 0 0 {name=MTPN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 200 2 0 {name=MTPP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 80 0 0 {name=MTU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2680 200 0 0 {name=MFPN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 2 0 {name=MFPP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 80 0 1 {name=MFU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MBN L=10 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 680 0 0 {name=MCN1 L=4 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 340 840 0 1 {name=MCN2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 840 0 0 {name=MSN L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 740 0 0 {name=MCP1 L=4 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 80 0 0 {name=MCPA1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 160 0 0 {name=MCPA2 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=MCPA3 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 320 0 0 {name=MCPA4 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MCPA5 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=MCPA6 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 560 0 0 {name=MCPA7 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 640 0 0 {name=MCPA8 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 380 0 0 {name=MPS L=5 W=800 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 380 0 1 {name=MPR L=5 W=800 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 840 0 0 {name=MNS1 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4460 840 0 0 {name=MNS2 L=20 W=50 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4460 700 0 0 {name=MNSC L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 840 0 1 {name=MNR1 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3730 840 0 0 {name=MNR2 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3730 700 0 0 {name=MNRC L=4 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3730 380 0 0 {name=MPDC L=4 W=0.42 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3650 540 0 1 {name=MDJ L=0.5 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3770 80 0 1 {name=MPD L=20 W=400 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4460 80 0 0 {name=MPO L=20 W=100 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4460 380 0 0 {name=MPOC L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5230 620 0 0 {name=MSW L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3050 80 0 0 {name=MTN L=10 W=32 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3490 80 0 1 {name=MTF L=10 W=560 nf=280 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 200 0 0 {name=MTPN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 200 2 0 {name=MTPP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 80 0 0 {name=MTU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 200 0 0 {name=MFPN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 200 2 0 {name=MFPP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 80 0 1 {name=MFU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 380 0 0 {name=MPS L=2.5 W=4000 nf=50 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3740 380 0 1 {name=MPR L=2.5 W=4000 nf=50 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 840 0 0 {name=MNS1 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3740 840 0 1 {name=MNR1 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4730 840 0 0 {name=MNR2 L=20 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4730 700 0 0 {name=MNRC L=1.25 W=200 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4730 380 0 0 {name=MPDC L=1.25 W=160 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4770 80 0 1 {name=MPD L=20 W=400 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7430 620 0 0 {name=MSW L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1480 0 0 {name=I1N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=I1P L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 650 1480 0 0 {name=I2N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -389,149 +265,103 @@ C {sky130_fd_pr/pfet_01v8.sym} 3150 1200 0 0 {name=G2PA L=0.5 W=0.84 nf=1 mult=1
 C {sky130_fd_pr/pfet_01v8.sym} 3150 1300 0 0 {name=G2PB L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1480 0 0 {name=I5N L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1200 0 0 {name=I5P L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 620 0 0 {name=CS W=30.5 L=30.5 MF=8 model=cap_mim_m3_1 spiceprefix=X}
-T {servo: subthreshold OTA integrator. PMOS pair on tail T drives NMOS mirrors NS/NR; the NR copy returns through the PMOS mirror PD/PO, so FB gets 1/4 of the pair difference.
-FB integrates on CS (FB to CB); SHORT closes MSW across CS and turns both tails off; FAST swaps the normal tail for the 16x tail.} -300 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 620 0 0 {name=CS W=30.5 L=30.5 MF=10 model=cap_mim_m3_1 spiceprefix=X}
+T {servo: subthreshold OTA integrator. PMOS pair on tail T drives NMOS mirrors NS/NR; the NR copy returns through the PMOS mirror PD/PO. Each side's 1/4 copy (NSC, POC) is split
+by 22 equal common-gate units: one feeds FB through a minimum cascode, 21 go to the rail through equal cascodes, so FB gets 1/88 of the pair difference while the
+mirror diodes run at 88x FB's current (mirror poles near 1 kHz, split nodes ~0.5 kHz, crossover ~10 Hz). FB integrates on CS (FB to CB); SHORT closes MSW across CS and turns both tails off; FAST swaps the
+normal tail for the 17.5x tail.} -300 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -120 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -120 920 0 1 {name=p2 lab=VSS}
-C {iopin.sym} 1760 380 0 1 {name=p3 lab=SENSE}
-C {iopin.sym} 2780 380 0 0 {name=p4 lab=REF}
-C {iopin.sym} 5420 540 0 0 {name=p5 lab=FB}
-C {iopin.sym} 5420 700 0 0 {name=p6 lab=CB}
+C {iopin.sym} 2760 380 0 1 {name=p3 lab=SENSE}
+C {iopin.sym} 3780 380 0 0 {name=p4 lab=REF}
+C {iopin.sym} 7620 540 0 0 {name=p5 lab=FB}
+C {iopin.sym} 7620 700 0 0 {name=p6 lab=CB}
 C {iopin.sym} -20 150 0 1 {name=p7 lab=IB}
 C {iopin.sym} 60 1390 0 1 {name=p8 lab=SHORT}
 C {iopin.sym} 2460 1390 0 1 {name=p9 lab=FAST}
 T {IB diode: 120 fingers 2/10 take the 50 nA; the tails
-are 1 and 16 of the same finger} -300 50 0 0 0.2 0.2 {}
-T {cascode bias current: 2 fingers =
-0.83 nA} 410 50 0 0 0.2 0.2 {}
-C {lab_wire.sym} 320 400 0 0 {name=l1 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 410 680 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {VCN top diode: current density of
-MNSC/MNRC, so their sources sit at VCM} 460 660 0 0 0.2 0.2 {}
-C {lab_wire.sym} 320 750 0 0 {name=l3 sig_type=std_logic lab=VCM}
-T {VCM diode ~0.3 V: the NMOS copies' Vds, above 4
-UT at every corner even with FAST's 16x cascode
-current} -140 818 0 0 0.2 0.2 {}
-T {VCP branch sink, copy of MCN2} 920 830 0 0 0.2 0.2 {}
-C {lab_wire.sym} 800 120 0 1 {name=l4 sig_type=std_logic lab=cpa1}
-C {lab_wire.sym} 800 200 0 1 {name=l5 sig_type=std_logic lab=cpa2}
-C {lab_wire.sym} 800 280 0 1 {name=l6 sig_type=std_logic lab=cpa3}
-C {lab_wire.sym} 800 360 0 1 {name=l7 sig_type=std_logic lab=cpa4}
-C {lab_wire.sym} 800 440 0 1 {name=l8 sig_type=std_logic lab=cpa5}
-C {lab_wire.sym} 800 520 0 1 {name=l9 sig_type=std_logic lab=cpa6}
-C {lab_wire.sym} 800 600 0 1 {name=l10 sig_type=std_logic lab=cpa7}
-C {lab_wire.sym} 800 690 0 0 {name=l11 sig_type=std_logic lab=VCPM}
-C {lab_wire.sym} 770 790 0 0 {name=l12 sig_type=std_logic lab=VCP}
-T {VCP top: 8 x 0.42/20 in series, gate on VCP; W/L
-~650x below MCP1 sets Vsd of MPD/MPO ~ n UT ln 650
-~ 0.22 V} 920 62 0 0 0.2 0.2 {}
-T {VCP top series unit (not ratio-critical)} 920 152 0 0 0.2 0.2 {}
-T {VCP top series unit (not ratio-critical)} 920 232 0 0 0.2 0.2 {}
-T {VCP top series unit (not ratio-critical)} 920 312 0 0 0.2 0.2 {}
-T {VCP top series unit (not ratio-critical)} 920 392 0 0 0.2 0.2 {}
-T {VCP top series unit (not ratio-critical)} 920 472 0 0 0.2 0.2 {}
-T {VCP top series unit (not ratio-critical)} 920 552 0 0 0.2 0.2 {}
-T {VCP top series unit (not ratio-critical)} 920 632 0 0 0.2 0.2 {}
-T {VCP diode: current density of the PMOS cascodes
-MPOC/MPDC} 920 724 0 0 0.2 0.2 {}
-T {BIAS: IB diode, cascode bias VCN/VCM, VCP} -300 -90 0 0 0.4 0.4 {}
-C {lab_pin.sym} 1360 80 0 0 {name=l13 sig_type=std_logic lab=ENN}
+are 16 and 280 of the same finger, the bias
+branches 2 or 4} -300 50 0 0 0.2 0.2 {}
+T {BIAS: IB diode, VCM, split-unit gates VSN/VSP, cascode gates VCN/VCP} -300 -90 0 0 0.4 0.4 {}
+C {lab_pin.sym} 2360 80 0 0 {name=l13 sig_type=std_logic lab=ENN}
 T {normal tail off (gate to VDD) when SHORT=1 or
-FAST=1} 1490 62 0 0 0.2 0.2 {}
-C {lab_wire.sym} 1960 150 0 0 {name=l14 sig_type=std_logic lab=VBT}
-C {lab_pin.sym} 1530 250 0 0 {name=l15 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1560 200 0 0 {name=l16 sig_type=std_logic lab=ENN}
-C {lab_pin.sym} 1920 200 0 1 {name=l17 sig_type=std_logic lab=ENNB}
-C {lab_pin.sym} 1690 200 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1790 200 0 0 {name=l19 sig_type=std_logic lab=VDD}
+FAST=1} 2490 62 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2960 150 0 0 {name=l14 sig_type=std_logic lab=VBT}
+C {lab_pin.sym} 2530 250 0 0 {name=l15 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2560 200 0 0 {name=l16 sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 2920 200 0 1 {name=l17 sig_type=std_logic lab=ENNB}
+C {lab_pin.sym} 2690 200 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2790 200 0 0 {name=l19 sig_type=std_logic lab=VDD}
 T {normal tail gate pass gate (n
-half): no DC current, minimum W} 1560 262 0 0 0.2 0.2 {}
+half): no DC current, minimum W} 2560 262 0 0 0.2 0.2 {}
 T {normal tail gate pass
-gate (p half)} 1760 262 0 0 0.2 0.2 {}
-T {TAIL ENABLES} 1380 -90 0 0 0.4 0.4 {}
-C {lab_wire.sym} 2620 150 0 0 {name=l20 sig_type=std_logic lab=VBF}
-C {lab_pin.sym} 3060 250 0 1 {name=l21 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2660 200 0 0 {name=l22 sig_type=std_logic lab=EF}
-C {lab_pin.sym} 3020 200 0 1 {name=l23 sig_type=std_logic lab=EFB}
-C {lab_pin.sym} 2790 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2890 200 0 0 {name=l25 sig_type=std_logic lab=VDD}
+gate (p half)} 2760 262 0 0 0.2 0.2 {}
+T {TAIL ENABLES} 2380 -90 0 0 0.4 0.4 {}
+C {lab_wire.sym} 3620 150 0 0 {name=l20 sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 4060 250 0 1 {name=l21 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 3660 200 0 0 {name=l22 sig_type=std_logic lab=EF}
+C {lab_pin.sym} 4020 200 0 1 {name=l23 sig_type=std_logic lab=EFB}
+C {lab_pin.sym} 3790 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3890 200 0 0 {name=l25 sig_type=std_logic lab=VDD}
 T {FAST tail gate pass gate
-(n half)} 2680 262 0 0 0.2 0.2 {}
+(n half)} 3680 262 0 0 0.2 0.2 {}
 T {FAST tail gate pass gate
-(p half)} 2860 262 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3220 80 0 1 {name=l26 sig_type=std_logic lab=EF}
-T {FAST tail off when FAST=0 or SHORT=1} 2900 62 0 0 0.2 0.2 {}
-C {lab_wire.sym} 2270 260 0 0 {name=l27 sig_type=std_logic lab=T}
-T {normal tail: 1 finger 2/10 =
-1/120 of IB = 417 pA, gm ~1.5
-nS} 2080 118 0 0 0.2 0.2 {}
-T {FAST tail: 16 fingers, replaces
-MTN, so FAST = 16x tail and gm} 2290 118 0 0 0.2 0.2 {}
-T {TAIL SOURCES} 2150 -90 0 0 0.4 0.4 {}
-C {lab_pin.sym} 1910 380 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {input pair, SENSE side: std-Vt PMOS 4000 um2 for offset;
-W/L 160 keeps it in weak inversion at FAST current and
+(p half)} 3860 262 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4220 80 0 1 {name=l26 sig_type=std_logic lab=EF}
+T {FAST tail off when FAST=0 or SHORT=1} 3900 62 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3270 260 0 0 {name=l27 sig_type=std_logic lab=T}
+T {normal tail: 16 fingers 2/10 =
+16/120 of IB = 6.7 nA; pair gm
+~100 nS, /88 at FB = 1.2 nS} 3080 118 0 0 0.2 0.2 {}
+T {FAST tail: 280 fingers, replaces
+MTN: 17.5x the current, 14-16x gm
+(the tail nears triode at ss_cold)} 3290 118 0 0 0.2 0.2 {}
+T {TAIL SOURCES} 3150 -90 0 0 0.4 0.4 {}
+C {lab_pin.sym} 2910 380 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {input pair, SENSE side: std-Vt PMOS 10000 um2 for offset;
+W/L 1600 keeps it in weak inversion at FAST's 57 nA and
 the tail in saturation at ss_cold; n-well on VDD, not on
 T: a well on T puts ~60 pF of gate-to-body capacitance
 on the tail node, which EN's VMID step pulled 2 V out of
-range} 1960 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2630 380 0 0 {name=l29 sig_type=std_logic lab=VDD}
-T {input pair, REF side: matches MPS} 2400 372 0 0 0.2 0.2 {}
-T {INPUT PAIR (std-Vt PMOS, n-well on VDD)} 1960 470 0 0 0.3 0.3 {}
-C {lab_wire.sym} 1820 600 0 0 {name=l30 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 1710 840 0 0 {name=l31 sig_type=std_logic lab=NS}
-T {SENSE-side diode 208 pA: 4000 um2 (offset)
-against pole 5 nS/10 pF ~ 5x crossover} 1930 822 0 0 0.2 0.2 {}
-C {lab_wire.sym} 2720 600 0 0 {name=l32 sig_type=std_logic lab=NR}
+range} 2960 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3630 380 0 0 {name=l29 sig_type=std_logic lab=VDD}
+T {input pair, REF side: matches MPS} 3400 372 0 0 0.2 0.2 {}
+T {INPUT PAIR (std-Vt PMOS, n-well on VDD)} 2960 470 0 0 0.3 0.3 {}
+C {lab_wire.sym} 2820 600 0 0 {name=l30 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 2710 840 0 0 {name=l31 sig_type=std_logic lab=NS}
+T {SENSE-side diode 3.3 nA: 4000 um2 (offset);
+pole 110 nS/13 pF ~ 1.3 kHz} 2930 822 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3720 600 0 0 {name=l32 sig_type=std_logic lab=NR}
 T {REF-side diode: matches MNS1, so
-the pair drains sit equal} 2400 822 0 0 0.2 0.2 {}
-T {NMOS MIRRORS} 1960 880 0 0 0.3 0.3 {}
-C {lab_wire.sym} 3750 230 0 0 {name=l33 sig_type=std_logic lab=PDC}
-T {PMOS mirror diode 208 pA: 8000 um2 (PMOS Avt 1.7x
-NMOS), pole ~3x crossover; even nf keeps drains
-inside} 3360 58 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3710 380 0 0 {name=l34 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 3840 380 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {PMOS diode-side cascode: 4 copies of
-MPOC, so MPD and MPO run at equal Vsd} 3890 364 0 0 0.2 0.2 {}
-C {lab_wire.sym} 3750 440 0 0 {name=l36 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 3710 700 0 0 {name=l37 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 3840 700 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {REF-side cascode: 4 copies of MNSC (same density, NRC = NSC;
-4 drain junctions on PD mirror FB's one at 1/4)} 3890 678 0 0 0.2 0.2 {}
-C {lab_wire.sym} 3750 770 0 0 {name=l39 sig_type=std_logic lab=NRC}
-T {REF-side copy 1:1 at 208 pA,
-4000 um2 for offset} 3850 822 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3670 540 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3540 540 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {dummy junctions: 4 n+ terminals like MSW's on FB,
-on the opposite node PD (mirrored 1/4): cancel the
-switch's leakage} 3220 522 0 0 0.2 0.2 {}
-T {PMOS MIRROR AND OUTPUT BRANCH} 3360 -90 0 0 0.4 0.4 {}
-T {PMOS copy: 4 of MPD's 16 fingers = 1/4, 52 pA; drain
-junction 1/4 of MPD's, so their leakages cancel} 4590 58 0 0 0.2 0.2 {}
-C {lab_wire.sym} 4480 230 0 0 {name=l42 sig_type=std_logic lab=POC}
-C {lab_pin.sym} 4440 380 0 0 {name=l43 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 4570 380 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {output PMOS cascode: minimum drain on FB} 4620 372 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4440 700 0 0 {name=l45 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 4570 700 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {output NMOS cascode: minimum drain
-on FB, L=4 for output resistance} 4620 686 0 0 0.2 0.2 {}
-C {lab_wire.sym} 4480 770 0 0 {name=l47 sig_type=std_logic lab=NSC}
-C {lab_pin.sym} 4440 840 0 0 {name=l48 sig_type=std_logic lab=NS}
-T {SENSE-side copy: 2 of MNS1's 8 fingers =
-1/4, 52 pA} 4580 822 0 0 0.2 0.2 {}
-C {lab_wire.sym} 4700 540 0 0 {name=l49 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 5210 620 0 0 {name=l50 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 5340 620 0 1 {name=l51 sig_type=std_logic lab=VSS}
+the pair drains sit equal} 3400 822 0 0 0.2 0.2 {}
+T {NMOS MIRRORS} 2960 880 0 0 0.3 0.3 {}
+C {lab_wire.sym} 4750 230 0 0 {name=l33 sig_type=std_logic lab=PDC}
+T {PMOS mirror diode 3.3 nA: 8000 um2 (PMOS Avt 1.7x
+NMOS), pole ~800 Hz; even nf keeps drains
+inside} 4360 58 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4710 380 0 0 {name=l34 sig_type=std_logic lab=VSP}
+C {lab_pin.sym} 4840 380 0 1 {name=l35 sig_type=std_logic lab=VDD}
+T {PMOS diode-side cascode: W/L 128 on VSP, the
+split units' density, so PDC = POC and MPD,
+MPO run at equal Vsd} 4890 364 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4750 440 0 0 {name=l36 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4710 700 0 0 {name=l37 sig_type=std_logic lab=VSN}
+C {lab_pin.sym} 4840 700 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {REF-side cascode: W/L 160 on VSN, the split units' density,
+so NRC = NSC (MNR2 and MNS2 at equal Vds)} 4890 678 0 0 0.2 0.2 {}
+C {lab_wire.sym} 4750 770 0 0 {name=l39 sig_type=std_logic lab=NRC}
+T {REF-side copy 1:1 at 3.3 nA,
+4000 um2 for offset} 4850 822 0 0 0.2 0.2 {}
+T {PMOS MIRROR AND OUTPUT BRANCH} 4360 -90 0 0 0.4 0.4 {}
+C {lab_wire.sym} 6900 540 0 0 {name=l49 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 7410 620 0 0 {name=l50 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 7540 620 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {SHORT switch: minimum junction on
-FB; Ron ~20 kohm x CS = 0.3 us} 5240 716 0 0 0.2 0.2 {}
-T {CS: 8 x 30.5 x 30.5 um MIM = 15.0 pF at 2
-fF/um2, f_hp = 1.5 nS/(2 pi 15 pF) = 16 Hz; top
-plate on FB} 4960 716 0 0 0.2 0.2 {}
-T {CS AND SHORT SWITCH} 4960 440 0 0 0.3 0.3 {}
+FB; Ron ~20 kohm x CS = 0.3 us} 7440 716 0 0 0.2 0.2 {}
+T {CS: 10 x 30.5 x 30.5 um MIM = 18.6 pF at 2
+fF/um2, f_hp = 1.2 nS/(2 pi 18.6 pF) = 10 Hz;
+top plate on FB} 7160 716 0 0 0.2 0.2 {}
+T {CS AND SHORT SWITCH} 7160 440 0 0 0.3 0.3 {}
 C {lab_pin.sym} -120 1120 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -120 1560 0 0 {name=l53 sig_type=std_logic lab=VSS}
 T {ENABLE AND SHORT LOGIC} -300 1020 0 0 0.4 0.4 {}
@@ -579,3 +409,239 @@ T {pull-up 2x the pull-down's W; L=0.5
 for low leakage} 4110 1182 0 0 0.2 0.2 {}
 T {EFB for the FAST tail pass gate} 4110 1462 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4160 1390 0 1 {name=l68 sig_type=std_logic lab=EFB}
+C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MBM L=10 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 80 0 0 {name=l101 sig_type=std_logic lab=IB}
+N 320 0 320 50 {}
+N 320 50 320 80 {}
+N 320 110 320 400 {}
+C {lab_wire.sym} 320 400 0 0 {name=l102 sig_type=std_logic lab=VCM}
+N 320 400 320 785 {}
+N 320 785 320 810 {}
+N 320 785 380 785 {}
+N 380 785 380 840 {}
+N 360 840 380 840 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 840 0 1 {name=MCN2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 320 840 320 870 {}
+N 320 870 320 920 {}
+T {VCM copy: 2 fingers
+= 0.83 nA} 345 40 0 0 0.2 0.2 {}
+T {VCM diode W/L 2 at 0.83 nA: gate
+bias of the PMOS-side sinks MSN/MSN2} 400 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 80 0 0 {name=MBN L=10 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 80 0 0 {name=l103 sig_type=std_logic lab=IB}
+N 720 0 720 50 {}
+N 720 50 720 80 {}
+N 720 110 720 300 {}
+C {lab_wire.sym} 720 300 0 0 {name=l104 sig_type=std_logic lab=VSN}
+N 720 300 720 505 {}
+N 720 505 720 530 {}
+N 720 505 780 505 {}
+N 780 505 780 560 {}
+N 760 560 780 560 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 560 0 1 {name=MSRN L=1.25 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+N 720 560 640 560 {}
+C {lab_pin.sym} 640 560 0 0 {name=l105 sig_type=std_logic lab=VSS}
+N 720 590 720 700 {}
+C {lab_wire.sym} 720 700 0 0 {name=l106 sig_type=std_logic lab=VSNM}
+N 720 700 720 760 {}
+N 720 760 720 810 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 840 0 0 {name=MSTN L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 840 0 0 {name=l107 sig_type=std_logic lab=VSN}
+N 720 840 720 870 {}
+N 720 870 720 920 {}
+T {VSN branch: 2 fingers
+= 0.83 nA} 745 40 0 0 0.2 0.2 {}
+T {VSN diode: W/L 32 at 0.83 nA,
+the split units' current
+density, so NSC sits at VSNM} 800 530 0 0 0.2 0.2 {}
+T {VSNM: 4/20 in triode, gate on
+VSN, W/L 160x below MSRN:
+NSC ~0.2 V (MNS2's Vds)} 745 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 80 0 0 {name=MBC L=10 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 80 0 0 {name=l108 sig_type=std_logic lab=IB}
+N 1120 0 1120 50 {}
+N 1120 50 1120 80 {}
+N 1120 110 1120 300 {}
+C {lab_wire.sym} 1120 300 0 0 {name=l109 sig_type=std_logic lab=VCN}
+N 1120 300 1120 505 {}
+N 1120 505 1120 530 {}
+N 1120 505 1180 505 {}
+N 1180 505 1180 560 {}
+N 1160 560 1180 560 {}
+N 1180 560 1180 680 {}
+N 1160 680 1180 680 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 560 0 1 {name=MCND1 L=20 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1120 560 1040 560 {}
+C {lab_pin.sym} 1040 560 0 0 {name=l110 sig_type=std_logic lab=VSS}
+N 1120 590 1120 620 {}
+N 1120 620 1120 650 {}
+C {lab_wire.sym} 1120 620 0 0 {name=l202 sig_type=std_logic lab=VCNM}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 680 0 1 {name=MCND2 L=20 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1120 680 1040 680 {}
+C {lab_pin.sym} 1040 680 0 0 {name=l111 sig_type=std_logic lab=VSS}
+N 1120 710 1120 760 {}
+N 720 760 1120 760 {}
+T {VCN branch: 4 fingers
+= 1.67 nA} 1145 40 0 0 0.2 0.2 {}
+T {VCN diode: 2 x 0.6/20 in series
+(not ratio-critical) at 1.67 nA,
+~300x the density of MNSC: NSF
+~0.13 V above NSC} 1200 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 80 0 0 {name=MSTP L=20 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 80 0 0 {name=l112 sig_type=std_logic lab=VSP}
+N 1520 0 1520 50 {}
+N 1520 50 1520 80 {}
+N 1520 110 1520 190 {}
+N 1520 190 1520 270 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 300 0 1 {name=MSRP L=1.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1520 300 1440 300 {}
+C {lab_pin.sym} 1440 300 0 0 {name=l113 sig_type=std_logic lab=VDD}
+N 1520 330 1520 355 {}
+N 1520 355 1580 355 {}
+N 1580 355 1580 300 {}
+N 1560 300 1580 300 {}
+N 1520 355 1520 500 {}
+C {lab_wire.sym} 1520 500 0 0 {name=l114 sig_type=std_logic lab=VSP}
+N 1520 500 1520 810 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 840 0 0 {name=MSN L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 840 0 0 {name=l115 sig_type=std_logic lab=VCM}
+N 1520 840 1520 870 {}
+N 1520 870 1520 920 {}
+T {VSPM: 10/20 in triode, gate on VSP,
+W/L 128x below MSRP: POC ~0.2 V
+below VDD (MPO's Vsd)} 1545 40 0 0 0.2 0.2 {}
+T {VSP diode: W/L 64 at 0.83 nA,
+the PMOS split units' density,
+so POC sits at VSPM} 1600 280 0 0 0.2 0.2 {}
+T {VSP branch sink: copy of
+MCN2, 0.83 nA} 1545 800 0 0 0.2 0.2 {}
+N 1520 190 1920 190 {}
+C {lab_wire.sym} 1720 190 0 0 {name=l116 sig_type=std_logic lab=VSPM}
+N 1920 190 1920 270 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 300 0 1 {name=MCPD L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1920 300 1840 300 {}
+C {lab_pin.sym} 1840 300 0 0 {name=l117 sig_type=std_logic lab=VDD}
+N 1920 330 1920 355 {}
+N 1920 355 1980 355 {}
+N 1980 355 1980 300 {}
+N 1960 300 1980 300 {}
+N 1920 355 1920 500 {}
+C {lab_wire.sym} 1920 500 0 0 {name=l118 sig_type=std_logic lab=VCP}
+N 1920 500 1920 810 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 840 0 0 {name=MSN2 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 840 0 0 {name=l119 sig_type=std_logic lab=VCM}
+N 1920 840 1920 870 {}
+N 1920 870 1920 920 {}
+T {VCP diode 4/4 at 1.67 nA: ~20x
+the density of MPOC, POF
+~0.15 V below POC} 2000 280 0 0 0.2 0.2 {}
+T {VCP branch sink: 2 fingers
+of MCN2, 1.67 nA} 1945 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5460 80 0 0 {name=MPO L=20 W=100 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+N 5480 0 5480 50 {}
+N 5480 50 5480 80 {}
+N 5480 110 5480 140 {}
+N 5480 140 5480 170 {}
+N 5480 140 5980 140 {}
+C {lab_wire.sym} 5730 140 0 0 {name=l120 sig_type=std_logic lab=POC}
+N 5980 140 5980 170 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5460 200 0 0 {name=MXP L=20 W=74 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 200 0 0 {name=l121 sig_type=std_logic lab=VSP}
+N 5480 200 5570 200 {}
+C {lab_pin.sym} 5570 200 0 1 {name=l122 sig_type=std_logic lab=VDD}
+N 5480 230 5480 260 {}
+C {lab_wire.sym} 5480 260 0 0 {name=l123 sig_type=std_logic lab=POF}
+N 5480 260 5480 290 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5460 320 0 0 {name=MPOC L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 320 0 0 {name=l124 sig_type=std_logic lab=VCP}
+N 5480 320 5570 320 {}
+C {lab_pin.sym} 5570 320 0 1 {name=l125 sig_type=std_logic lab=VDD}
+N 5480 350 5480 540 {}
+N 5480 540 5480 570 {}
+N 5480 540 6900 540 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5460 600 0 0 {name=MNSC L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 600 0 0 {name=l126 sig_type=std_logic lab=VCN}
+N 5480 600 5570 600 {}
+C {lab_pin.sym} 5570 600 0 1 {name=l127 sig_type=std_logic lab=VSS}
+N 5480 630 5480 660 {}
+C {lab_wire.sym} 5480 660 0 0 {name=l128 sig_type=std_logic lab=NSF}
+N 5480 660 5480 690 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5460 720 0 0 {name=MXN L=20 W=36 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 720 0 0 {name=l129 sig_type=std_logic lab=VSN}
+N 5480 720 5570 720 {}
+C {lab_pin.sym} 5570 720 0 1 {name=l130 sig_type=std_logic lab=VSS}
+N 5480 750 5480 780 {}
+N 5480 780 5480 810 {}
+N 5480 780 6480 780 {}
+C {lab_wire.sym} 5730 780 0 0 {name=l131 sig_type=std_logic lab=NSC}
+N 6480 750 6480 780 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5460 840 0 0 {name=MNS2 L=20 W=50 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 840 0 0 {name=l132 sig_type=std_logic lab=NS}
+N 5480 840 5480 870 {}
+N 5480 870 5480 920 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5960 200 0 0 {name=MXPD L=20 W=74 nf=2 mult=21 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5940 200 0 0 {name=l133 sig_type=std_logic lab=VSP}
+N 5980 200 6070 200 {}
+C {lab_pin.sym} 6070 200 0 1 {name=l134 sig_type=std_logic lab=VDD}
+N 5980 230 5980 260 {}
+N 5980 260 5980 290 {}
+C {lab_wire.sym} 5980 260 0 0 {name=l200 sig_type=std_logic lab=POD}
+C {sky130_fd_pr/pfet_01v8.sym} 5960 320 0 0 {name=MPOD L=4 W=0.42 nf=1 mult=21 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5940 320 0 0 {name=l135 sig_type=std_logic lab=VCP}
+N 5980 320 6070 320 {}
+C {lab_pin.sym} 6070 320 0 1 {name=l136 sig_type=std_logic lab=VDD}
+N 5980 350 5980 400 {}
+C {lab_pin.sym} 5980 400 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6480 570 0 0 {name=l138 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6460 600 0 0 {name=MNSD L=4 W=0.42 nf=1 mult=21 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6440 600 0 0 {name=l139 sig_type=std_logic lab=VCN}
+N 6480 600 6570 600 {}
+C {lab_pin.sym} 6570 600 0 1 {name=l140 sig_type=std_logic lab=VSS}
+N 6480 630 6480 660 {}
+N 6480 660 6480 690 {}
+C {lab_wire.sym} 6480 660 0 0 {name=l201 sig_type=std_logic lab=NSD}
+C {sky130_fd_pr/nfet_01v8.sym} 6460 720 0 0 {name=MXND L=20 W=36 nf=2 mult=21 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6440 720 0 0 {name=l141 sig_type=std_logic lab=VSN}
+N 6480 720 6570 720 {}
+C {lab_pin.sym} 6570 720 0 1 {name=l142 sig_type=std_logic lab=VSS}
+T {PMOS copy: 4 of MPD's 16 fingers = 1/4,
+0.83 nA into POC} 5520 36 0 0 0.2 0.2 {}
+T {FB-side split unit: 74/20 (1480 um2,
+offset); 1 of 22 equal units = 38 pA} 5600 170 0 0 0.2 0.2 {}
+T {FB PMOS cascode: minimum
+drain on FB} 5600 290 0 0 0.2 0.2 {}
+T {FB NMOS cascode: minimum
+drain on FB, L=4} 5600 570 0 0 0.2 0.2 {}
+T {FB-side split unit: 36/20 (720 um2,
+offset); 1 of 22 equal units = 38 pA} 5600 690 0 0 0.2 0.2 {}
+T {SENSE-side copy: 2 of MNS1's 8
+fingers = 1/4, 0.83 nA into NSC} 5520 820 0 0 0.2 0.2 {}
+T {dumped split units: 21 x 74/20 to VSS,
+W 2.1x the NMOS units' so both
+sides' source leakage match at FB} 6100 170 0 0 0.2 0.2 {}
+T {dumped-side cascodes: 21 x MPOC,
+POD = POF so all units see one Vds} 6100 290 0 0 0.2 0.2 {}
+T {dumped-side cascodes: 21 x MNSC
+to VDD, NSD = NSF} 6600 570 0 0 0.2 0.2 {}
+T {dumped split units: 21 x 36/20;
+NSC leaks ~10 % of 0.83 nA at
+ff_hot, shared by all 22 units} 6600 690 0 0 0.2 0.2 {}
+N -120 0 180 0 {}
+N 180 0 320 0 {}
+N 320 0 720 0 {}
+N 720 0 1120 0 {}
+N 1120 0 1520 0 {}
+N 1520 0 2400 0 {}
+N 2400 0 3070 0 {}
+N 3070 0 3470 0 {}
+N 3470 0 4180 0 {}
+N 4180 0 4750 0 {}
+N 4750 0 5480 0 {}
+N -120 920 320 920 {}
+N 320 920 720 920 {}
+N 720 920 1520 920 {}
+N 1520 920 1920 920 {}
+N 1920 920 2820 920 {}
+N 2820 920 3720 920 {}
+N 3720 920 4750 920 {}
+N 4750 920 5480 920 {}

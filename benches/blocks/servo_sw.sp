@@ -7,6 +7,10 @@ servo block bench: SHORT switch on-resistance, OTA off with SHORT = 1, switch of
 * SENSE 20 mV above REF throughout, so an OTA left on would show its ~25 pA.
 .option num_threads=1
 .option gmin=1e-18
+* With the OTA off every OTA node sits at femtoamp currents: from the zero start ngspice's default 100
+* Newton iterations ended, with no stepping reported, on a state where VDD sank 23 uA (ss_cold, split-output
+* OTA); 500 iterations reach the physical state at every corner (a count, not a time)
+.option itl1=500
 .param vmid={vdd/2}
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -8,6 +8,11 @@ corners: ss at 1.62 V and 0 C with res/cap low (`ss_cold_rclow`), ff at 1.62 V a
 with res/cap high (`ff_hot_lv_rchigh`), ff at 1.98 V and 70 C with res/cap high
 (`ff_hot_rchigh`). No mismatch sample: each value is the nominal one.
 
+The servo's lines (its budget rows, the `servo_leak` and `servo_dc` figures and their misses) are
+from the split-output servo, `signoff sim benches/blocks/crossings.toml servo_leak servo_dc --corner C
+--schematic` at each of the four corners, put in this file by the same script run on those folders;
+every other block's lines are from the last whole `make crossings` run.
+
 ## Block budgets
 
 Each budget is a row of the crossings configuration (taken from the architecture's budget
@@ -17,19 +22,23 @@ table and operating points); the verdict at each corner is signoff's.
 |---|---|---|---|---|---|---|
 | ddcc4_pm | `ddcc4_loop.pm_deg` | >= 45 deg | 97.037 | 92.604 | 99.855 | 101.72 |
 | ddcc4_ugf | `ddcc4_loop.ugf_hz` | >= 500000 Hz | **73679 (missed on the schematic)** | **74515 (missed on the schematic)** | **65130 (missed on the schematic)** | **70412 (missed on the schematic)** |
-| servo_gm | `servo_dc.gm_ns` | >= 0.47 and <= 4.7 nS | 1.642 | 1.7147 | 1.4896 | 1.5073 |
-| servo_a0 | `servo_dc.a0_db` | >= 80 dB | 89.007 | 87.424 | 88.236 | 89.221 |
-| servo_fb_lo | `servo_dc.fb_lo_mv` | <= -270 mV | -440 | -360 | -440 | -440 |
-| servo_fb_hi | `servo_dc.fb_hi_mv` | >= 270 mV | 440 | 440 | 390 | 440 |
-| servo_leak_fb | `servo_leak.leak_pct_fb` | <= 1 % | 0.0035023 | 9.5665e-05 | 0.35581 | 0.35501 |
-| servo_leak_ns | `servo_leak.leak_pct_ns` | <= 1 % | 0.028981 | 0.00076088 | **2.6787 (missed on the schematic)** | **2.6736 (missed on the schematic)** |
-| servo_leak_nr | `servo_leak.leak_pct_nr` | <= 1 % | 0.028981 | 0.00076088 | **2.6787 (missed on the schematic)** | **2.6736 (missed on the schematic)** |
-| servo_leak_nsc | `servo_leak.leak_pct_nsc` | <= 1 % | 0.027769 | 0.00072999 | **2.835 (missed on the schematic)** | **2.8287 (missed on the schematic)** |
-| servo_leak_nrc | `servo_leak.leak_pct_nrc` | <= 1 % | 0.027762 | 0.00072816 | **2.8384 (missed on the schematic)** | **2.8318 (missed on the schematic)** |
-| servo_leak_poc | `servo_leak.leak_pct_poc` | <= 1 % | 0.0026713 | 6.8832e-05 | 0.28606 | 0.28539 |
-| servo_leak_pdc | `servo_leak.leak_pct_pdc` | <= 1 % | 0.002671 | 6.8421e-05 | 0.28619 | 0.28552 |
-| servo_leak_pd | `servo_leak.leak_pct_pd` | <= 1 % | 0.0035021 | 9.5755e-05 | 0.35673 | 0.35588 |
-| servo_leak_t | `servo_leak.leak_pct_t` | <= 1 % | 0.00098419 | 2.4785e-05 | 0.11393 | 0.11372 |
+| servo_gm | `servo_dc.gm_ns` | >= 0.47 and <= 4.7 nS | 1.1473 | 1.2044 | 1.0388 | 1.0513 |
+| servo_a0 | `servo_dc.a0_db` | >= 80 dB | 84.289 | 81.355 | 81.705 | 85.072 |
+| servo_fb_lo | `servo_dc.fb_lo_mv` | <= -270 mV | -420 | -340 | -290 | -440 |
+| servo_fb_hi | `servo_dc.fb_hi_mv` | >= 270 mV | 390 | 300 | 290 | 440 |
+| servo_leak_fb | `servo_leak.leak_pct_fb` | <= 1 % | 0.0049724 | 0.00013481 | 0.48209 | 0.48113 |
+| servo_leak_ns | `servo_leak.leak_pct_ns` | <= 1 % | 0.0021962 | 5.6073e-05 | 0.24286 | 0.24229 |
+| servo_leak_nr | `servo_leak.leak_pct_nr` | <= 1 % | 0.0021962 | 5.6073e-05 | 0.24286 | 0.24229 |
+| servo_leak_nsc | `servo_leak.leak_pct_nsc` | <= 1 % | 0.096153 | 0.0025021 | **10.346 (missed on the schematic)** | **10.322 (missed on the schematic)** |
+| servo_leak_nrc | `servo_leak.leak_pct_nrc` | <= 1 % | 0.0044758 | 0.00011632 | 0.48193 | 0.48081 |
+| servo_leak_poc | `servo_leak.leak_pct_poc` | <= 1 % | 0.11266 | 0.00284 | **12.943 (missed on the schematic)** | **12.914 (missed on the schematic)** |
+| servo_leak_nsf | `servo_leak.leak_pct_nsf` | <= 1 % | 0.029056 | 0.00075826 | **2.837 (missed on the schematic)** | **2.8312 (missed on the schematic)** |
+| servo_leak_nsd | `servo_leak.leak_pct_nsd` | <= 1 % | 0.029021 | 0.00075716 | **2.8346 (missed on the schematic)** | **2.8285 (missed on the schematic)** |
+| servo_leak_pof | `servo_leak.leak_pct_pof` | <= 1 % | 0.0027847 | 7.2258e-05 | 0.28404 | 0.28338 |
+| servo_leak_pod | `servo_leak.leak_pct_pod` | <= 1 % | 0.0027842 | 7.225e-05 | 0.28401 | 0.28334 |
+| servo_leak_pdc | `servo_leak.leak_pct_pdc` | <= 1 % | 0.0015023 | 3.7888e-05 | 0.17245 | 0.17208 |
+| servo_leak_pd | `servo_leak.leak_pct_pd` | <= 1 % | 0.0017504 | 4.5517e-05 | 0.18785 | 0.18736 |
+| servo_leak_t | `servo_leak.leak_pct_t` | <= 1 % | 0.003933 | 9.6753e-05 | 0.46347 | 0.46264 |
 | servo_ijfb | `servo_leak.ijfb_pa` | >= -0.1 and <= 0.1 pA | -0.00073828 | -1.9999e-05 | -0.076648 | -0.076648 |
 | bias_idd | `bias_dc.idd_bias_ua` | <= 0.6 uA | 0.17971 | 0.14637 | 0.16473 | 0.21842 |
 | refdiv_idd | `refdiv_dc.idd_ua` | <= 0.5 uA | 0.45037 | 0.49782 | 0.336 | 0.41069 |
@@ -92,32 +101,36 @@ A run marked STOPPED printed an ngspice error or no figure: the block does not w
 
 | figure | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|
-| ifb_bal_pa | 0.01505 | 0.06947 | -0.03501 | -0.02684 |
-| leak_pct_fb | 0.003502 | 9.566e-05 | 0.3558 | 0.355 |
-| leak_pct_ns | 0.02898 | 0.0007609 | 2.679 | 2.674 |
-| leak_pct_nr | 0.02898 | 0.0007609 | 2.679 | 2.674 |
-| leak_pct_nsc | 0.02777 | 0.00073 | 2.835 | 2.829 |
-| leak_pct_nrc | 0.02776 | 0.0007282 | 2.838 | 2.832 |
-| leak_pct_poc | 0.002671 | 6.883e-05 | 0.2861 | 0.2854 |
-| leak_pct_pdc | 0.002671 | 6.842e-05 | 0.2862 | 0.2855 |
-| leak_pct_pd | 0.003502 | 9.575e-05 | 0.3567 | 0.3559 |
-| leak_pct_t | 0.0009842 | 2.478e-05 | 0.1139 | 0.1137 |
+| ifb_bal_pa | -0.02575 | 0.01004 | -0.01296 | 0.001553 |
+| leak_pct_fb | 0.004972 | 0.0001348 | 0.4821 | 0.4811 |
+| leak_pct_ns | 0.002196 | 5.607e-05 | 0.2429 | 0.2423 |
+| leak_pct_nr | 0.002196 | 5.607e-05 | 0.2429 | 0.2423 |
+| leak_pct_nsc | 0.09615 | 0.002502 | 10.35 | 10.32 |
+| leak_pct_nrc | 0.004476 | 0.0001163 | 0.4819 | 0.4808 |
+| leak_pct_poc | 0.1127 | 0.00284 | 12.94 | 12.91 |
+| leak_pct_nsf | 0.02906 | 0.0007583 | 2.837 | 2.831 |
+| leak_pct_nsd | 0.02902 | 0.0007572 | 2.835 | 2.828 |
+| leak_pct_pof | 0.002785 | 7.226e-05 | 0.284 | 0.2834 |
+| leak_pct_pod | 0.002784 | 7.225e-05 | 0.284 | 0.2833 |
+| leak_pct_pdc | 0.001502 | 3.789e-05 | 0.1725 | 0.1721 |
+| leak_pct_pd | 0.00175 | 4.552e-05 | 0.1878 | 0.1874 |
+| leak_pct_t | 0.003933 | 9.675e-05 | 0.4635 | 0.4626 |
 | ijfb_pa | -0.0007383 | -2e-05 | -0.07665 | -0.07665 |
 
 ### -: `servo_dc`
 
 | figure | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|
-| idd_ua | 0.05245 | 0.05236 | 0.05252 | 0.05258 |
-| ifb_bal_pa | 0.01505 | 0.06947 | -0.03501 | -0.02684 |
-| gm_ns | 1.642 | 1.715 | 1.49 | 1.507 |
-| vos_mv | -0.009211 | -0.04047 | 0.02349 | 0.0178 |
-| vtail_sat_mv | 216 | 87.28 | 229.9 | 374.8 |
-| gm_fast_ns | 23.75 | 24.19 | 21.55 | 21.81 |
-| fast_ratio | 14.47 | 14.11 | 14.46 | 14.47 |
-| a0_db | 89.01..90.28 | 87.42..88.88 | 88.24..89.19 | 89.22..89.52 |
-| fb_lo_mv | -440 | -360 | -440 | -440 |
-| fb_hi_mv | 440 | 440 | 390 | 440 |
+| idd_ua | 0.06761 | 0.06725 | 0.06804 | 0.06826 |
+| ifb_bal_pa | -0.02575 | 0.01004 | -0.01296 | 0.001553 |
+| gm_ns | 1.147 | 1.204 | 1.039 | 1.051 |
+| vos_mv | 0.02246 | -0.008358 | 0.0124 | -0.00136 |
+| vtail_sat_mv | 199.7 | 71.78 | 212.8 | 357.1 |
+| gm_fast_ns | 17.58 | 17.38 | 16.39 | 16.6 |
+| fast_ratio | 15.32 | 14.43 | 15.78 | 15.79 |
+| a0_db | 84.29..84.95 | 81.36..83.57 | 81.7..84.16 | 85.07..86.25 |
+| fb_lo_mv | -420 | -340 | -290 | -440 |
+| fb_hi_mv | 390 | 300 | 290 | 440 |
 
 ### bias: `bias_dc`
 
@@ -187,11 +200,11 @@ A run marked STOPPED printed an ngspice error or no figure: the block does not w
 - ddcc4_ugf at ss_cold_rclow: 74515 Hz, missed on the schematic (budget >= 500000 Hz)
 - ddcc4_ugf at ff_hot_lv_rchigh: 65130 Hz, missed on the schematic (budget >= 500000 Hz)
 - ddcc4_ugf at ff_hot_rchigh: 70412 Hz, missed on the schematic (budget >= 500000 Hz)
-- servo_leak_ns at ff_hot_lv_rchigh: 2.6787 %, missed on the schematic (budget <= 1 %)
-- servo_leak_ns at ff_hot_rchigh: 2.6736 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nr at ff_hot_lv_rchigh: 2.6787 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nr at ff_hot_rchigh: 2.6736 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nsc at ff_hot_lv_rchigh: 2.835 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nsc at ff_hot_rchigh: 2.8287 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nrc at ff_hot_lv_rchigh: 2.8384 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nrc at ff_hot_rchigh: 2.8318 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsc at ff_hot_lv_rchigh: 10.346 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsc at ff_hot_rchigh: 10.322 %, missed on the schematic (budget <= 1 %)
+- servo_leak_poc at ff_hot_lv_rchigh: 12.943 %, missed on the schematic (budget <= 1 %)
+- servo_leak_poc at ff_hot_rchigh: 12.914 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsf at ff_hot_lv_rchigh: 2.837 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsf at ff_hot_rchigh: 2.8312 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsd at ff_hot_lv_rchigh: 2.8346 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsd at ff_hot_rchigh: 2.8285 %, missed on the schematic (budget <= 1 %)
