@@ -12,9 +12,6 @@ N 250 80 250 150 {}
 N 220 80 250 80 {}
 N 250 80 280 80 {}
 N -20 150 180 150 {}
-N 260 600 320 600 {}
-N 260 600 260 680 {}
-N 260 680 280 680 {}
 N 2400 0 2400 50 {}
 N 2400 50 2400 80 {}
 N 2400 110 2400 150 {}
@@ -99,8 +96,6 @@ N 4750 730 4750 770 {}
 N 4750 770 4750 810 {}
 N 4750 840 4750 870 {}
 N 4750 870 4750 920 {}
-N 4630 480 4750 480 {}
-N 4630 600 4750 600 {}
 N 4750 480 5280 480 {}
 N 5280 80 5280 480 {}
 N 4790 80 5280 80 {}
