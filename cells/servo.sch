@@ -422,7 +422,7 @@ T {VCM copy: 2 fingers
 = 0.83 nA} 345 40 0 0 0.2 0.2 {}
 T {VCM diode W/L 2 at 0.83 nA: gate
 bias of the PMOS-side sinks MSN/MSN2} 400 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 80 0 0 {name=MBN L=10 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 80 0 0 {name=MBN L=10 W=32 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 80 0 0 {name=l103 sig_type=std_logic lab=IB}
 N 720 0 720 50 {}
 N 720 50 720 80 {}
@@ -433,25 +433,26 @@ N 720 505 720 530 {}
 N 720 505 780 505 {}
 N 780 505 780 560 {}
 N 760 560 780 560 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 560 0 1 {name=MSRN L=1.25 W=40 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 560 0 1 {name=MSRN L=1.25 W=320 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 N 720 560 640 560 {}
 C {lab_pin.sym} 640 560 0 0 {name=l105 sig_type=std_logic lab=VSS}
 N 720 590 720 700 {}
 C {lab_wire.sym} 720 700 0 0 {name=l106 sig_type=std_logic lab=VSNM}
 N 720 700 720 760 {}
 N 720 760 720 810 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 840 0 0 {name=MSTN L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 840 0 0 {name=MSTN L=20 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 840 0 0 {name=l107 sig_type=std_logic lab=VSN}
 N 720 840 720 870 {}
 N 720 870 720 920 {}
-T {VSN branch: 2 fingers
-= 0.83 nA} 745 40 0 0 0.2 0.2 {}
-T {VSN diode: W/L 32 at 0.83 nA,
+T {VSN branch: 16 fingers = 6.7 nA:
+the units' ~50 pF of gate
+settle ~2 ms after IB} 745 40 0 0 0.2 0.2 {}
+T {VSN diode: W/L 256 at 6.7 nA,
 the split units' current
 density, so NSC sits at VSNM} 800 530 0 0 0.2 0.2 {}
-T {VSNM: 4/20 in triode, gate on
-VSN, W/L 160x below MSRN:
-NSC ~0.2 V (MNS2's Vds)} 745 800 0 0 0.2 0.2 {}
+T {VSNM: 3 x 4/20 in triode, gate on
+VSN, carrying VSN's and VCN's
+8.3 nA: NSC ~0.2 V (MNS2's Vds)} 745 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 80 0 0 {name=MBC L=10 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 80 0 0 {name=l108 sig_type=std_logic lab=IB}
 N 1120 0 1120 50 {}
@@ -482,13 +483,13 @@ T {VCN diode: 2 x 0.6/20 in series
 (not ratio-critical) at 1.67 nA,
 ~300x the density of MNSC: NSF
 ~0.13 V above NSC} 1200 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 80 0 0 {name=MSTP L=20 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 80 0 0 {name=MSTP L=20 W=30 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 80 0 0 {name=l112 sig_type=std_logic lab=VSP}
 N 1520 0 1520 50 {}
 N 1520 50 1520 80 {}
 N 1520 110 1520 190 {}
 N 1520 190 1520 270 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 300 0 1 {name=MSRP L=1.25 W=80 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 300 0 1 {name=MSRP L=1.25 W=640 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1520 300 1440 300 {}
 C {lab_pin.sym} 1440 300 0 0 {name=l113 sig_type=std_logic lab=VDD}
 N 1520 330 1520 355 {}
@@ -498,18 +499,19 @@ N 1560 300 1580 300 {}
 N 1520 355 1520 500 {}
 C {lab_wire.sym} 1520 500 0 0 {name=l114 sig_type=std_logic lab=VSP}
 N 1520 500 1520 810 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 840 0 0 {name=MSN L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 840 0 0 {name=MSN L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 840 0 0 {name=l115 sig_type=std_logic lab=VCM}
 N 1520 840 1520 870 {}
 N 1520 870 1520 920 {}
-T {VSPM: 10/20 in triode, gate on VSP,
-W/L 128x below MSRP: POC ~0.2 V
-below VDD (MPO's Vsd)} 1545 40 0 0 0.2 0.2 {}
-T {VSP diode: W/L 64 at 0.83 nA,
+T {VSPM: 3 x 10/20 in triode, gate on VSP,
+carrying VSP's and VCP's 8.3 nA: POC
+~0.2 V below VDD (MPO's Vsd)} 1545 40 0 0 0.2 0.2 {}
+T {VSP diode: W/L 512 at 6.7 nA,
 the PMOS split units' density,
 so POC sits at VSPM} 1600 280 0 0 0.2 0.2 {}
-T {VSP branch sink: copy of
-MCN2, 0.83 nA} 1545 800 0 0 0.2 0.2 {}
+T {VSP branch sink: 8 fingers
+of MCN2, 6.7 nA (the units'
+~100 pF of gate, ~3 ms)} 1545 800 0 0 0.2 0.2 {}
 N 1520 190 1920 190 {}
 C {lab_wire.sym} 1720 190 0 0 {name=l116 sig_type=std_logic lab=VSPM}
 N 1920 190 1920 270 {}

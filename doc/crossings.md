@@ -22,22 +22,22 @@ table and operating points); the verdict at each corner is signoff's.
 |---|---|---|---|---|---|---|
 | ddcc4_pm | `ddcc4_loop.pm_deg` | >= 45 deg | 97.037 | 92.604 | 99.855 | 101.72 |
 | ddcc4_ugf | `ddcc4_loop.ugf_hz` | >= 500000 Hz | **73679 (missed on the schematic)** | **74515 (missed on the schematic)** | **65130 (missed on the schematic)** | **70412 (missed on the schematic)** |
-| servo_gm | `servo_dc.gm_ns` | >= 0.47 and <= 4.7 nS | 1.1473 | 1.2044 | 1.0388 | 1.0513 |
-| servo_a0 | `servo_dc.a0_db` | >= 80 dB | 84.289 | 81.355 | 81.705 | 85.072 |
-| servo_fb_lo | `servo_dc.fb_lo_mv` | <= -270 mV | -420 | -340 | -290 | -440 |
-| servo_fb_hi | `servo_dc.fb_hi_mv` | >= 270 mV | 390 | 300 | 290 | 440 |
-| servo_leak_fb | `servo_leak.leak_pct_fb` | <= 1 % | 0.0049724 | 0.00013481 | 0.48209 | 0.48113 |
+| servo_gm | `servo_dc.gm_ns` | >= 0.47 and <= 4.7 nS | 1.148 | 1.205 | 1.0395 | 1.0519 |
+| servo_a0 | `servo_dc.a0_db` | >= 80 dB | 84.118 | 81.386 | 81.512 | 85.109 |
+| servo_fb_lo | `servo_dc.fb_lo_mv` | <= -270 mV | -420 | -340 | -280 | -440 |
+| servo_fb_hi | `servo_dc.fb_hi_mv` | >= 270 mV | 380 | 290 | 280 | 440 |
+| servo_leak_fb | `servo_leak.leak_pct_fb` | <= 1 % | 0.0049698 | 0.00013474 | 0.48184 | 0.48088 |
 | servo_leak_ns | `servo_leak.leak_pct_ns` | <= 1 % | 0.0021962 | 5.6073e-05 | 0.24286 | 0.24229 |
 | servo_leak_nr | `servo_leak.leak_pct_nr` | <= 1 % | 0.0021962 | 5.6073e-05 | 0.24286 | 0.24229 |
-| servo_leak_nsc | `servo_leak.leak_pct_nsc` | <= 1 % | 0.096153 | 0.0025021 | **10.346 (missed on the schematic)** | **10.322 (missed on the schematic)** |
-| servo_leak_nrc | `servo_leak.leak_pct_nrc` | <= 1 % | 0.0044758 | 0.00011632 | 0.48193 | 0.48081 |
-| servo_leak_poc | `servo_leak.leak_pct_poc` | <= 1 % | 0.11266 | 0.00284 | **12.943 (missed on the schematic)** | **12.914 (missed on the schematic)** |
-| servo_leak_nsf | `servo_leak.leak_pct_nsf` | <= 1 % | 0.029056 | 0.00075826 | **2.837 (missed on the schematic)** | **2.8312 (missed on the schematic)** |
-| servo_leak_nsd | `servo_leak.leak_pct_nsd` | <= 1 % | 0.029021 | 0.00075716 | **2.8346 (missed on the schematic)** | **2.8285 (missed on the schematic)** |
-| servo_leak_pof | `servo_leak.leak_pct_pof` | <= 1 % | 0.0027847 | 7.2258e-05 | 0.28404 | 0.28338 |
-| servo_leak_pod | `servo_leak.leak_pct_pod` | <= 1 % | 0.0027842 | 7.225e-05 | 0.28401 | 0.28334 |
-| servo_leak_pdc | `servo_leak.leak_pct_pdc` | <= 1 % | 0.0015023 | 3.7888e-05 | 0.17245 | 0.17208 |
-| servo_leak_pd | `servo_leak.leak_pct_pd` | <= 1 % | 0.0017504 | 4.5517e-05 | 0.18785 | 0.18736 |
+| servo_leak_nsc | `servo_leak.leak_pct_nsc` | <= 1 % | 0.096132 | 0.0025015 | **10.345 (missed on the schematic)** | **10.32 (missed on the schematic)** |
+| servo_leak_nrc | `servo_leak.leak_pct_nrc` | <= 1 % | 0.0044759 | 0.00011632 | 0.48198 | 0.48085 |
+| servo_leak_poc | `servo_leak.leak_pct_poc` | <= 1 % | 0.11263 | 0.0028391 | **12.943 (missed on the schematic)** | **12.913 (missed on the schematic)** |
+| servo_leak_nsf | `servo_leak.leak_pct_nsf` | <= 1 % | 0.029041 | 0.00075791 | **2.8355 (missed on the schematic)** | **2.8297 (missed on the schematic)** |
+| servo_leak_nsd | `servo_leak.leak_pct_nsd` | <= 1 % | 0.029006 | 0.0007568 | **2.8331 (missed on the schematic)** | **2.827 (missed on the schematic)** |
+| servo_leak_pof | `servo_leak.leak_pct_pof` | <= 1 % | 0.0027831 | 7.2247e-05 | 0.28388 | 0.28323 |
+| servo_leak_pod | `servo_leak.leak_pct_pod` | <= 1 % | 0.0027827 | 7.224e-05 | 0.28385 | 0.28319 |
+| servo_leak_pdc | `servo_leak.leak_pct_pdc` | <= 1 % | 0.0015022 | 3.7882e-05 | 0.17249 | 0.17211 |
+| servo_leak_pd | `servo_leak.leak_pct_pd` | <= 1 % | 0.0017493 | 4.549e-05 | 0.18773 | 0.18724 |
 | servo_leak_t | `servo_leak.leak_pct_t` | <= 1 % | 0.003933 | 9.6753e-05 | 0.46347 | 0.46264 |
 | servo_ijfb | `servo_leak.ijfb_pa` | >= -0.1 and <= 0.1 pA | -0.00073828 | -1.9999e-05 | -0.076648 | -0.076648 |
 | bias_idd | `bias_dc.idd_bias_ua` | <= 0.6 uA | 0.17971 | 0.14637 | 0.16473 | 0.21842 |
@@ -101,19 +101,19 @@ A run marked STOPPED printed an ngspice error or no figure: the block does not w
 
 | figure | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|
-| ifb_bal_pa | -0.02575 | 0.01004 | -0.01296 | 0.001553 |
-| leak_pct_fb | 0.004972 | 0.0001348 | 0.4821 | 0.4811 |
+| ifb_bal_pa | -0.02444 | 0.01174 | -0.01061 | 0.003535 |
+| leak_pct_fb | 0.00497 | 0.0001347 | 0.4818 | 0.4809 |
 | leak_pct_ns | 0.002196 | 5.607e-05 | 0.2429 | 0.2423 |
 | leak_pct_nr | 0.002196 | 5.607e-05 | 0.2429 | 0.2423 |
-| leak_pct_nsc | 0.09615 | 0.002502 | 10.35 | 10.32 |
-| leak_pct_nrc | 0.004476 | 0.0001163 | 0.4819 | 0.4808 |
-| leak_pct_poc | 0.1127 | 0.00284 | 12.94 | 12.91 |
-| leak_pct_nsf | 0.02906 | 0.0007583 | 2.837 | 2.831 |
-| leak_pct_nsd | 0.02902 | 0.0007572 | 2.835 | 2.828 |
-| leak_pct_pof | 0.002785 | 7.226e-05 | 0.284 | 0.2834 |
-| leak_pct_pod | 0.002784 | 7.225e-05 | 0.284 | 0.2833 |
-| leak_pct_pdc | 0.001502 | 3.789e-05 | 0.1725 | 0.1721 |
-| leak_pct_pd | 0.00175 | 4.552e-05 | 0.1878 | 0.1874 |
+| leak_pct_nsc | 0.09613 | 0.002501 | 10.34 | 10.32 |
+| leak_pct_nrc | 0.004476 | 0.0001163 | 0.482 | 0.4809 |
+| leak_pct_poc | 0.1126 | 0.002839 | 12.94 | 12.91 |
+| leak_pct_nsf | 0.02904 | 0.0007579 | 2.835 | 2.83 |
+| leak_pct_nsd | 0.02901 | 0.0007568 | 2.833 | 2.827 |
+| leak_pct_pof | 0.002783 | 7.225e-05 | 0.2839 | 0.2832 |
+| leak_pct_pod | 0.002783 | 7.224e-05 | 0.2838 | 0.2832 |
+| leak_pct_pdc | 0.001502 | 3.788e-05 | 0.1725 | 0.1721 |
+| leak_pct_pd | 0.001749 | 4.549e-05 | 0.1877 | 0.1872 |
 | leak_pct_t | 0.003933 | 9.675e-05 | 0.4635 | 0.4626 |
 | ijfb_pa | -0.0007383 | -2e-05 | -0.07665 | -0.07665 |
 
@@ -121,16 +121,16 @@ A run marked STOPPED printed an ngspice error or no figure: the block does not w
 
 | figure | tt | ss_cold_rclow | ff_hot_lv_rchigh | ff_hot_rchigh |
 |---|---|---|---|---|
-| idd_ua | 0.06761 | 0.06725 | 0.06804 | 0.06826 |
-| ifb_bal_pa | -0.02575 | 0.01004 | -0.01296 | 0.001553 |
-| gm_ns | 1.147 | 1.204 | 1.039 | 1.051 |
-| vos_mv | 0.02246 | -0.008358 | 0.0124 | -0.00136 |
+| idd_ua | 0.08011 | 0.0795 | 0.08039 | 0.08101 |
+| ifb_bal_pa | -0.02444 | 0.01174 | -0.01061 | 0.003535 |
+| gm_ns | 1.148 | 1.205 | 1.039 | 1.052 |
+| vos_mv | 0.02129 | -0.009763 | 0.01017 | -0.003276 |
 | vtail_sat_mv | 199.7 | 71.78 | 212.8 | 357.1 |
-| gm_fast_ns | 17.58 | 17.38 | 16.39 | 16.6 |
-| fast_ratio | 15.32 | 14.43 | 15.78 | 15.79 |
-| a0_db | 84.29..84.95 | 81.36..83.57 | 81.7..84.16 | 85.07..86.25 |
-| fb_lo_mv | -420 | -340 | -290 | -440 |
-| fb_hi_mv | 390 | 300 | 290 | 440 |
+| gm_fast_ns | 17.63 | 17.43 | 16.44 | 16.65 |
+| fast_ratio | 15.36 | 14.46 | 15.82 | 15.83 |
+| a0_db | 84.12..85.51 | 81.39..82.92 | 81.51..85.17 | 85.11..86.09 |
+| fb_lo_mv | -420 | -340 | -280 | -440 |
+| fb_hi_mv | 380 | 290 | 280 | 440 |
 
 ### bias: `bias_dc`
 
@@ -200,11 +200,11 @@ A run marked STOPPED printed an ngspice error or no figure: the block does not w
 - ddcc4_ugf at ss_cold_rclow: 74515 Hz, missed on the schematic (budget >= 500000 Hz)
 - ddcc4_ugf at ff_hot_lv_rchigh: 65130 Hz, missed on the schematic (budget >= 500000 Hz)
 - ddcc4_ugf at ff_hot_rchigh: 70412 Hz, missed on the schematic (budget >= 500000 Hz)
-- servo_leak_nsc at ff_hot_lv_rchigh: 10.346 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nsc at ff_hot_rchigh: 10.322 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsc at ff_hot_lv_rchigh: 10.345 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsc at ff_hot_rchigh: 10.32 %, missed on the schematic (budget <= 1 %)
 - servo_leak_poc at ff_hot_lv_rchigh: 12.943 %, missed on the schematic (budget <= 1 %)
-- servo_leak_poc at ff_hot_rchigh: 12.914 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nsf at ff_hot_lv_rchigh: 2.837 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nsf at ff_hot_rchigh: 2.8312 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nsd at ff_hot_lv_rchigh: 2.8346 %, missed on the schematic (budget <= 1 %)
-- servo_leak_nsd at ff_hot_rchigh: 2.8285 %, missed on the schematic (budget <= 1 %)
+- servo_leak_poc at ff_hot_rchigh: 12.913 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsf at ff_hot_lv_rchigh: 2.8355 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsf at ff_hot_rchigh: 2.8297 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsd at ff_hot_lv_rchigh: 2.8331 %, missed on the schematic (budget <= 1 %)
+- servo_leak_nsd at ff_hot_rchigh: 2.827 %, missed on the schematic (budget <= 1 %)

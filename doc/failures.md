@@ -174,68 +174,80 @@ sample converged, the figures barely move: worst out_dc 12.1 mV (first cut), 11.
 - **Attempt 3 (built): the mirrors at 16x the current, each side's output divided by current-splitting
   units.** The pole-to-crossover ratio of a weak-inversion mirror node is its current over the crossover's
   output current, times CS over the node's gate capacitance; the ratio only rises if the mirrors carry many
-  times the current that reaches FB. Tail 16 fingers (6.7 nA; FAST 280 fingers, 17.5x), mirror areas as
-  the first cut, so the diodes carry 3.3 nA and their poles sit near 1 kHz (NS) and 0.8 kHz (PD, NR).
-  Each side's 1/4 copy (0.83 nA into NSC, POC) is split by 22 equal common-gate units with one gate bias
-  (VSN, VSP): one unit feeds FB through the minimum cascode (MNSC, MPOC), 21 go to the rail through 21
-  copies of that cascode, so every unit sees one Vds and FB gets 38 pA a side (gm 1.05-1.2 nS). The units'
-  gate-source capacitance loads NSC and POC (0.48 pF for a 36/20 NMOS unit, 0.23 fF/um2 for PMOS): that
-  node's pole is a unit's current over its own capacitance, so the unit's area (its offset) and CS set it,
-  not the split count. Pair 4000/2.5 (W/L 1600, 10000 um2) for the tail's headroom at FAST; CS 10 units
-  (18.6 pF). Split gates from low-voltage (Sooch) references: a diode at the units' density over a long
-  triode device gated by it (VSNM ~0.2 V, VSPM ~0.2 V below VDD); the cascode gates VCN/VCP from dense
-  diodes on those nodes; MNRC and MPDC at the units' density on VSN/VSP, so NRC = NSC and PDC = POC.
-  Figures, schematic (`signoff sim signoff/subcia.toml ac servo_pm --corner tt,ss_cold,ff_hot -j 1`):
-  hp_peak 0.368 / 0.337 / 0.385 dB (tt / ss_cold / ff_hot), hp_corner 9.32 / 8.73 / 9.51 Hz, servo_pm
-  87.3 / 87.6 / 86.9 deg (crossover 8.9-10.0 Hz), gain 39.93 / 39.94 / 39.62 dB, upper corner 18.5 /
-  16.7 / 20.8 kHz. The servo block (`signoff sim benches/blocks/servo.toml servo_dc servo_leak servo_ac
-  servo_sw servo_tran --corner tt,ss_cold,ff_hot --schematic`): gm 1.147 / 1.204 / 1.051 nS, FAST ratio
-  15.3 / 14.4 / 15.8, systematic offset 0.022 / -0.008 / -0.001 mV, A0 >= 81.4 dB over FB = VMID +/-
-  0.27 V, FB range -340..+300 mV at ss_cold; closed-loop settling of a 0.18 V step 91 / 99 / 85 ms with
-  FAST = 0 (60 / 64 / 55 ms before: slew 76 pA into 18.6 pF against 104 pA into 15 pF) and 5.6 / 6.4 /
-  5.1 ms with FAST = 1 (4.1 / 4.4 / 4.0). At the crossings (`signoff sim benches/blocks/crossings.toml
-  servo_leak servo_dc --corner C --schematic`, doc/crossings.md) every servo row holds but the leakage
-  rows below; the tightest, FB range +290 mV (>= 270) and A0 81.4 dB (>= 80), at ff_hot_lv_rchigh and
-  ss_cold_rclow. Settle from enable and IREF absent: see the end of this entry.
+  times the current that reaches FB. Tail 16 fingers (6.7 nA; FAST 280 fingers, 17.5x), mirror areas as the
+  first cut, so the diodes carry 3.3 nA and their poles sit near 1 kHz (NS) and 0.8 kHz (PD, NR). Each
+  side's 1/4 copy (0.83 nA into NSC, POC) is split by 22 equal common-gate units with one gate bias (VSN,
+  VSP): one unit feeds FB through the minimum cascode (MNSC, MPOC), 21 go to the rail through 21 copies of
+  that cascode, so every unit sees one Vds and FB gets 38 pA a side (gm 1.05-1.2 nS). The units' gate-source
+  capacitance loads NSC and POC (~0.6 fF per um2 of NMOS unit, ~0.23 of PMOS): that node's pole is a unit's
+  current over its own capacitance, so the unit's area (its offset) and CS set it, not the split count. Pair
+  4000/2.5 (W/L 1600, 10000 um2) for the tail's headroom at FAST; CS 10 units (18.6 pF). Split gates from
+  low-voltage (Sooch) references: a diode at the units' density over a long triode device gated by it (VSNM
+  ~0.2 V, VSPM ~0.2 V below VDD); the cascode gates VCN/VCP from dense diodes on those nodes; MNRC and MPDC
+  at the units' density on VSN/VSP, so NRC = NSC and PDC = POC. The VSN and VSP branches run at 6.7 nA (16
+  and 8 fingers) so the units' gates settle ~2-3 ms after IB. Figures, schematic (`signoff sim
+  signoff/subcia.toml ac servo_pm --corner tt,ss_cold,ff_hot -j 1`): hp_peak 0.370 / 0.339 / 0.386 dB (tt /
+  ss_cold / ff_hot), hp_corner 9.32 / 8.73 / 9.52 Hz, servo_pm 87.3 / 87.6 / 86.9 deg (crossover 8.9-10.0
+  Hz), gain 39.93 / 39.94 / 39.62 dB, upper corner 18.5 / 16.7 / 20.8 kHz. The servo block (`signoff sim
+  benches/blocks/servo.toml servo_dc servo_leak servo_ac servo_sw servo_tran --corner tt,ss_cold,ff_hot
+  --schematic`): gm 1.148 / 1.205 / 1.052 nS, FAST ratio 15.4 / 14.5 / 15.8, systematic offset 0.021 /
+  -0.010 / -0.003 mV, A0 >= 81.4 dB over FB = VMID +/- 0.27 V, FB range -340..+290 mV at ss_cold, supply
+  0.080 uA (tt, IB included); closed-loop settling of a 0.18 V step 91 / 99 / 85 ms with FAST = 0 (60 / 64 /
+  55 ms before: slew 76 pA into 18.6 pF against 104 pA into 15 pF) and 5.6 / 6.4 / 5.1 ms with FAST = 1 (4.1
+  / 4.4 / 4.0). At the crossings (`signoff sim benches/blocks/crossings.toml servo_leak servo_dc --corner C
+  --schematic`, doc/crossings.md) every servo row holds but the leakage rows below; the tightest, FB range
+  -280..+280 mV (budget +/-270) and A0 81.4 dB (>= 80), at ff_hot_lv_rchigh and ss_cold_rclow. Settle from
+  enable (`signoff sim signoff/subcia.toml settle --corner tt`, the settle logic's FAST): 27.6 ms (54.1 ms
+  before); OUT's mean is at VDD/2 12 ms after EN and dips 17 mV when FAST ends (~0.5 V before). Output DC
+  (`signoff sim signoff/subcia.toml outdc --corner tt --samples 20 -j 1`, pre-amplifier extracted): worst
+  11.8 mV where runs converged; 2 of the 40 runs lost at gmin stepping (sample 6 at -30 mV, sample 13 at +30
+  mV; the first cut lost 4 samples there), and the samples' random draws moved with the servo's netlist, so
+  they do not compare one for one.
   Costs, not fixed:
   - Input offset sigma 0.295 mV against 0.212 mV for the first cut, 60 fixed-seed samples each at tt
-    (`signoff sim benches/blocks/servo.toml servo_dc --corner tt --samples 60 --schematic`; 20 samples
-    gave 0.303 mV). The FB-side unit's threshold counts in full (in weak inversion every device whose
-    current sets the output does), so each side's unit adds an offset term (~0.12 mV NMOS 720 um2, ~0.13 mV
-    PMOS 1480 um2). Larger units cost peaking: 54/20 and 110/20 units gave 0.42 / 0.43 dB (tt / ff_hot;
-    the largest of 1/(1+T) with servo_ac's loop gain T, in a copy of that deck, which read 2.11 dB for the
-    first cut against the whole amplifier's 2.10) for an estimated 0.28 mV. A 20-sample run of an earlier bias read 0.168 mV: the split's
-    netlist order changes which device draws which random number, and 20 samples do not pin sigma.
+    (`signoff sim benches/blocks/servo.toml servo_dc --corner tt --samples 60 --schematic`; the built cell
+    and the same cell with the split gates' branches at 0.83 nA alike). The FB-side unit's threshold counts
+    in full (in weak inversion every device whose current sets the output does), so each side's unit adds an
+    offset term (~0.12 mV NMOS 720 um2, ~0.13 mV PMOS 1480 um2). Larger units cost peaking: 54/20 and 110/20
+    units gave 0.42 / 0.43 dB (tt / ff_hot; the largest of 1/(1+T) with servo_ac's loop gain T, in a copy of
+    that deck, which read 2.11 dB for the first cut against the whole amplifier's 2.10) for an estimated
+    0.28 mV. A 20-sample run of an earlier bias read 0.168 mV: the netlist's order decides which device
+    draws which random number, and 20 samples do not pin sigma.
   - Leakage at ff_hot: NSC 10.3 %, POC 12.9 %, NSF 2.83 %, NSD 2.83 % of their branch currents (budget 1 %),
-    every other node <= 0.48 % (NS/NR 0.24 %, 2.7 % before). The kit's junction leakage at 70 C is
-    ~0.06 pA per um of diffusion width (NMOS drains and sources, PMOS sources; PMOS drains ~100x less), so a
-    node's share is the units' width over their 38 pA each: 1 % needs units narrower than ~6 um (at L = 20,
-    the longest the models take, ~120 um2: ~0.25-0.4 mV of offset each). The same bound holds for any
-    output device at ~40 pA (the first cut's MNS2, 50 um wide, was at 2.8 %). Net effect at FB: both sides'
-    share (one unit's junctions each) balanced by the PMOS units' width (2.05x the NMOS units'); FB's
-    balanced current 0.002 pA at ff_hot, 0.013 pA at ff_hot_lv_rchigh (offset 0.012 mV). At 2.7x the width
-    it read 1.05 pA (offset -0.89 mV).
+    every other node <= 0.48 % (NS/NR 0.24 %, 2.7 % before). The kit's junction leakage at 70 C is ~0.06 pA
+    per um of diffusion width (NMOS drains and sources, PMOS sources; PMOS drains ~100x less), so a node's
+    share is the units' width over their 38 pA each: 1 % needs units narrower than ~6 um (at L = 20, the
+    longest the models take, ~120 um2: ~0.25-0.4 mV of offset each). The same bound holds for any output
+    device at ~40 pA (the first cut's MNS2, 50 um wide, was at 2.8 %). Net effect at FB: both sides' share
+    (one unit's junctions each) balanced by the PMOS units' width (2.05x the NMOS units'); FB's balanced
+    current 0.002 pA at ff_hot, 0.013 pA at ff_hot_lv_rchigh (offset 0.012 mV). At 2.7x the width it read
+    1.05 pA (offset -0.89 mV).
   - Area: 22 x (720 + 1480) um2 of split units (48 400 um2) and the 10 000 um2 pair devices.
   Failures on the way, each fixed in the built cell:
-  - Dumped units' drains on the rails without cascodes: systematic offset -0.41 mV (tt), the FB-side unit
-    at ~0.13 V of Vds against ~1.4 V. Fix: the 21 cascode copies, NSD = NSF and POD = POF.
+  - Dumped units' drains on the rails without cascodes: systematic offset -0.41 mV (tt), the FB-side unit at
+    ~0.13 V of Vds against ~1.4 V. Fix: the 21 cascode copies, NSD = NSF and POD = POF.
   - MNRC/MPDC left as 4 copies of the FB cascodes at 16x their density: NRC 70 mV above NSC (ss_cold),
     systematic offset +0.30 mV (tt). At the units' density with W/L 64 (80/1.25): +0.10 mV, but once NSC was
     lowered NRC read 0.13 V at ss_cold (0.06 V with FAST): MNR2 in triode, FAST ratio 13.5, offset +0.17 mV.
     Fix: W/L 160 (200/1.25, 8 fingers): NRC 0.18 V at ss_cold, offset within 0.03 mV at every corner.
   - The references' triode parts first as stacks of 8 x 0.6/20 (NMOS) and 2 x 1/10 (PMOS): NSC 0.32-0.36 V,
-    NSF 0.45-0.54 V, POF 0.5 V below VDD at ss_cold; FB's range -210..+190 mV and A0 64 dB at VMID -/+ 0.27 V
-    (ss_cold), short of the crossing rows' +/-270 mV. Fix: single triode devices 4/20 and 10/20 (NSC ~0.2 V,
-    POC ~0.2 V below VDD); lowering NSF instead (a less dense VCN diode) cost A0 (77.7 dB), the split units
-    nearing triode.
-  - FAST ratio 13.2-13.5 at ss_cold (tail Vsd 63-69 mV at 17x the current). Fix: pair W/L 1600 and the
-    FAST tail at 280 fingers (17.5x): 14.4-15.8. A low-Vt pair gave 15.0 but offset sigma 0.296 mV (20
-    samples) and was not kept.
+    NSF 0.45-0.54 V, POF 0.5 V below VDD at ss_cold; FB's range -210..+190 mV and A0 64 dB at VMID -/+ 0.27
+    V (ss_cold), short of the crossing rows' +/-270 mV. Fix: single triode devices 4/20 and 10/20 (NSC ~0.2
+    V, POC ~0.2 V below VDD); lowering NSF instead (a less dense VCN diode) cost A0 (77.7 dB), the split
+    units nearing triode.
+  - FAST ratio 13.2-13.5 at ss_cold (tail Vsd 63-69 mV at 17x the current). Fix: pair W/L 1600 and the FAST
+    tail at 280 fingers (17.5x): 14.4-15.8. A low-Vt pair gave 15.0 but offset sigma 0.296 mV (20 samples)
+    and was not kept.
+  - Settle from enable 98 ms (`signoff sim signoff/subcia.toml settle --corner tt`; 54.1 ms before), OUT
+    held at 1.77 V until 13 ms after EN and the servo moving only as FAST ended: the units' gates (~50 pF on
+    VSN, ~100 pF on VSP) charged from 0.83 nA, 14 / 17 ms after IB to within 10 mV (a scratch transient of
+    the cell from an IB step). Fix: VSN and VSP branches at 6.7 nA, their diodes (W/L 256, 512) and triode
+    devices (3 x 4/20, 3 x 10/20) scaled to keep the levels: 2.0 / 2.8 ms.
   - servo_sw at ss_cold with the OTA off: the operating point from zero converged, with no stepping and no
     error, on a state where VDD sank 23 uA (idd_short_ua -23.6, iota_off 153 pA); every OTA node sits at
-    femtoamp currents there. Fix (bench): `.option itl1=500`; at 500 Newton iterations every corner
-    reaches the physical state (idd 0.056 uA, ron 264 kOhm at ss_cold as before). The bench still prints
-    figures from an unconverged point without failing: open.
+    femtoamp currents there. Fix (bench): `.option itl1=500`; at 500 Newton iterations every corner reaches
+    the physical state (idd 0.069 uA, ron 264 kOhm at ss_cold as before). The bench does not check its
+    operating point, so a non-physical one still passes: open.
 
 ## Bias, divider, SHORT logic
 
