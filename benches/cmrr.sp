@@ -2,8 +2,8 @@
 .option num_threads=1
 .param vcm=0.5 voff=0 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0 probe=0
 .include benches/inc/frame.spice
-vdd  vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-ven  en  0 dc {vdd} pwl(0 0 10u {vdd})
+vdd  vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+ven  en  0 dc {vdd} pwl(0 0 1u {vdd})
 vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice

@@ -418,7 +418,7 @@ class Cli(unittest.TestCase):
             self.assertEqual(r.returncode, 1, bench)
             self.assertNotIn(" = ", r.stdout, bench)
 
-    def write_powerup(self, d, out_drift_mv=0.05, vmid_drift_mv=0.01, t_end=0.25):
+    def write_powerup(self, d, out_drift_mv=0.05, vmid_drift_mv=0.01, t_end=0.3):
         # OUT ramps linearly by out_drift_mv over the last 50 ms and VMID by vmid_drift_mv; before
         # that OUT swings 0.8 V (the servo's start), which must not count.
         t = np.linspace(0, t_end, 501)
@@ -448,7 +448,7 @@ class Cli(unittest.TestCase):
 
     def test_powerup_short_record_fails(self):
         d = tempfile.mkdtemp()
-        self.write_powerup(d, t_end=0.2)
+        self.write_powerup(d, t_end=0.25)
         r = self.run_cli("outdc", d)
         self.assertEqual(r.returncode, 1)
         self.assertNotIn(" = ", r.stdout)

@@ -1,8 +1,10 @@
 * SUBCIA power-up, a part of the cmrr and outdc decks' .control (a bench part, not IP): the first pass
 * of the deck. The amplifier is powered up from nothing and left to settle; its end state becomes the
 * .nodeset lines of a second pass of the same deck, whose operating points then start from it.
-* The deck's VDD and EN ramp from 0 in 10 us (their dc values serve the .ac and .op); every node starts
-* at 0 V (uic), the bench reference current on from the start, as in the startup bench.
+* The deck's VDD and EN ramp from 0 in 1 us (their dc values serve the .ac and .op); every node starts
+* at 0 V (uic), the bench reference current on from the start, as in the startup bench. (A 10 us ramp
+* is as good a power-up but costs ~200 s of Newton steps between 0.5 and 1.1 V of supply, against
+* ~30 s for the whole run with 1 us.)
 * CLK is held low for the whole record (pulse delayed past its end): FAST stays 0, which is the
 * chip's rule for a CLK stopped through all of EN, so the servo settles at its normal rate.
 alter @vclk[pulse] = [ 0 0 1 10n 10n 15.25u 30.52u ]
@@ -10,7 +12,7 @@ save v(out) v(xdut.vmid) v(vdd)
 * Gear integration: the trapezoidal rule's step-to-step ringing on OUT (0.4 mV at 1 ms steps, outdc
 * tt sample 2) would read as drift
 option method=gear
-tran 1m 250m uic
+tran 1m 300m uic
 if $sim_status <> 0
   echo "powerup: the transient failed"
   quit 1

@@ -99,11 +99,11 @@ def bench_cmrr(d):
             out(f"cm_{k}_{tag}_db", 20 * math.log10(a_d / max(abs(terms[k]), 1e-30)))
 
 
-# The power-up of the cmrr and outdc decks (benches/inc/powerup.spice): a 250 ms record; the drift of
+# The power-up of the cmrr and outdc decks (benches/inc/powerup.spice): a 300 ms record; the drift of
 # OUT and of VMID over its last 50 ms must stay within 0.2 mV (1 % of out_dc's 20 mV). At ss_cold, the
-# slowest corner, OUT comes within 1 mV of its end value by 157 ms (20 samples); the last 50 ms start
-# 43 ms later, over three of the servo's time constants (~13 ms at its 12 Hz corner).
-POWERUP_S = 0.25
+# slowest corner (servo corner ~8.7 Hz, time constant ~18 ms), OUT comes within 1 mV of its end value
+# by 194 ms in each of 20 samples; the last 50 ms start 56 ms (three time constants) later.
+POWERUP_S = 0.3
 POWERUP_LAST_S = 0.05
 POWERUP_DRIFT_MV = 0.2
 
