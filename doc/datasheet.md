@@ -103,18 +103,19 @@ ngspice thread a run; the long benches use the KLU solver.
 | logic, flow | the settle logic's self-checking bench and reset test (Icarus); its OpenROAD flow | logic_bench, logic_reset, flow_* |
 
 **Operating points from a power-up (cmrr, outdc).** Each run of these benches first powers the
-amplifier up from nothing (`benches/inc/powerup.spice`): VDD and EN ramp from 0 V in 10 us with every
+amplifier up from nothing (`benches/inc/powerup.spice`): VDD and EN ramp from 0 V in 1 us with every
 node at 0 V, the leads at vcm and the offset applied, CLK held low for the whole record (so FAST
-stays 0, the chip's rule for a CLK stopped through all of EN), for 250 ms. The node voltages at the
+stays 0, the chip's rule for a CLK stopped through all of EN), for 300 ms. The node voltages at the
 end are written by ngspice's `wrnodev` and read back as `.nodeset` lines of a second pass of the
 same deck, whose operating points are then found by plain Newton (gmin and source stepping only as
 fallbacks, no transient operating point). The post step prints the drift of OUT and of VMID over the
 record's last 50 ms (`pu_out_drift_mv`, `pu_vmid_drift_mv`) and fails the run above 0.2 mV (1 % of
-out_dc's 20 mV): at ss_cold, the slowest corner, OUT comes within 1 mV of its end value by 157 ms in
-each of the 20 samples (run below), so the window starts over three servo time constants later.
-Every later operating point (each offset and common-mode step) must stay in the power-up's state:
-VMID within 50 mV of VDD/2 and OUT within 20 mV of the power-up's end value, else the run fails; the
-deck prints the largest such OUT move as `pu_op_dev_mv`.
+out_dc's 20 mV): at ss_cold, the slowest corner, OUT comes within 1 mV of its end value by 194 ms in
+each of 20 samples (`signoff sim signoff/subcia.toml outdc --corner ss_cold --samples 20`), so the
+window starts 56 ms (three servo time constants) later. Every later operating point (each offset
+and common-mode step) must stay in the power-up's state: VMID within 50 mV of VDD/2 and OUT within
+20 mV of the power-up's end value, else the run fails; the deck prints the largest such OUT move as
+`pu_op_dev_mv`.
 
 **cmrr.** Ad at 50 Hz and Acm at 50 Hz, both by .ac at the power-up's operating point. The 20 mV
 swing is taken quasi-statically (50 Hz is far below every inner pole; the servo's response at 50 Hz

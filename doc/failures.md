@@ -459,21 +459,23 @@ The rows stay open with the figures of the runs that converge.
 
 **The latched state is not a state of the circuit; the operating points from a power-up.** What the
 power-up runs show (cmrr and outdc decks, pre-amplifier extracted, KLU, one thread): a transient
-from nothing (VDD and EN ramped from 0 V in 10 us, every node at 0 V, leads at vcm, CLK held low so
-that FAST stays 0) ends in the working state in every sample, those that gmin stepping lost
-included (tt vcm 0.3 V samples 4 and 6: all nine operating points found, CMRR 82.98 and 86.39 dB).
-The latched branch exists only under gmin stepping's shunts, which collapse each DDCC's nA-level
-sink bias VBN so that nothing drives GP. Fix: the cmrr and outdc benches power the amplifier up for
-250 ms (`benches/inc/powerup.spice`), write the end state with `wrnodev`, read it back as `.nodeset`
-lines of a second pass of the same deck (`benches/inc/nodeset_pass.sh`), and find every operating
-point by plain Newton from there; gminfactor left the sign-off options. Runs that had converged
-before read the same CMRR to the printed digits (tt vcm 0.3 V samples 1, 2, 3, 5), because the
-second pass draws the same mismatch (`.option seed` is in the deck). Every run then measured
-(`signoff sim signoff/subcia.toml cmrr --corner tt,ss_cold,ff_hot --samples 20 --at vcm=0.3,0.7
--j 4`, first-cut servo): 120 of 120 cmrr runs, worst 72.57 dB, with offset 68.74 dB; outdc
-(`--corner ss_cold,ff_hot --samples 20`) 40 of 40, worst 12.55 mV; another draw of samples
-(`--seed 7`, tt, vcm 0.3 V, cmrr and outdc) 40 of 40, worst 80.13 dB, 74.13 dB and 8.94 mV.
-A power-up run costs 25-35 CPU-s against ~55 s for the gmin-stepping cmrr run.
+from nothing (VDD and EN ramped from 0 V, every node at 0 V, leads at vcm, CLK held low so that
+FAST stays 0) ends in the working state in every sample, those that gmin stepping lost included
+(first-cut servo, tt vcm 0.3 V samples 4 and 6: all nine operating points found, CMRR 82.98 and
+86.39 dB). The latched branch exists only under gmin stepping's shunts, which collapse each DDCC's
+nA-level sink bias VBN so that nothing drives GP. Fix: the cmrr and outdc benches power the
+amplifier up (`benches/inc/powerup.spice`), write the end state with `wrnodev`, read it back as
+`.nodeset` lines of a second pass of the same deck (`benches/inc/nodeset_pass.sh`), and find every
+operating point by plain Newton from there; gminfactor left the sign-off options (ac, noise,
+servo_pm, xloop_pm, idd, func, startup, iref_absent and the model's benches at the three corners
+found their operating points without it). With the first-cut servo, runs that had converged before
+read the same CMRR to the printed digits (tt vcm 0.3 V samples 1, 2, 3, 5): the second pass draws the
+same mismatch (`.option seed` is in the deck). Every run was then measured (first-cut servo, 10 us
+ramp, 250 ms, trapezoidal rule; `signoff sim signoff/subcia.toml cmrr --corner tt,ss_cold,ff_hot
+--samples 20 --at vcm=0.3,0.7 -j 4`): 120 of 120 cmrr runs, worst 72.57 dB, with offset 68.74 dB;
+outdc (`--corner ss_cold,ff_hot --samples 20`) 40 of 40, worst 12.55 mV; another draw of samples
+(`--seed 7`, tt, vcm 0.3 V, cmrr and outdc) 40 of 40, worst 80.13 dB, 74.13 dB and 8.94 mV. Figures
+with the built servo are in the sign-off run (README).
 - First cut of the power-up: CLK's pulse, held at 0 V by its amplitude alone, still set breakpoints at
   each of its 10 ns edges, so the transient took ~0.8 us steps (20 ms in 98 s); fix: the pulse's
   delay past the record's end (20 ms in 13 s).
@@ -481,6 +483,13 @@ A power-up run costs 25-35 CPU-s against ~55 s for the gmin-stepping cmrr run.
   on IREF with VDD at 0 V); fix: `uic`, every node from 0 V, as in the startup bench.
 - With the trapezoidal rule OUT rang step to step by 0.4 mV at 1 ms steps (outdc tt sample 2), read
   as drift over the bound; fix: Gear integration for the power-up (drift 0.0009 mV in the same run).
+- With the split-output servo the 10 us supply ramp took ~2000 steps at 25 Newton iterations each
+  between 0.5 and 1.1 V of supply (ss_cold sample 1: 219 s for the first ms, 1187 steps rejected;
+  EN held low through the ramp or a 100 us ramp were no faster); and at ss_cold (servo corner 8.7 Hz)
+  OUT drifted 0.28-0.68 mV over the last 50 ms of 250 ms. Fix: a 1 us ramp (28 s for the first ms;
+  the whole run 33 s, the same err_mv to 0.2 uV) and a 300 ms record: at ss_cold OUT is within 1 mV of
+  its end by 194 ms in all 20 samples and drifts at most 0.052 mV over the last 50 ms
+  (`signoff sim signoff/subcia.toml outdc --corner ss_cold --samples 20 -j 7`, worst out_dc 12.32 mV).
 
 **X-loop lobe at 1.3 MHz after the CMRR changes (DDCC1, 0.0 dB at ss_cold with the extracted
 pre-amplifier; a design review measured 20 deg and ringing at 1.6 MHz after a 50 nA step).** Symptom:
