@@ -2,15 +2,15 @@
 .option num_threads=1
 .param vcm=0.5 voff=0.03 vsig=0 fsig=1k vcmamp=0 fcm=50 acd=0 accm=0
 .include benches/inc/frame.spice
-vdd  vdd 0 pwl(0 0 10u {vdd})
+vdd  vdd 0 pwl(0 0 1u {vdd})
 ven  en  0 0
 vbyp byp 0 0
 xdut vdd 0 inp inn out iref en byp clk subcia
 .include netlist/subcia.spice
 .control
-* From nothing (uic), as at power-up, with CLK held low (pulse delayed past the record; the ctrl is
-* in reset). No operating point: with EN low OUT is driven by leakage alone, and at ss_cold neither
-* Newton, gmin nor source stepping finds that state.
+* From nothing (uic), the supply ramped in 1 us as in the cmrr and outdc decks' power-up, CLK held
+* low (pulse delayed past the record; the ctrl is in reset). No operating point: with EN low OUT is
+* driven by leakage alone, and at ss_cold neither Newton, gmin nor source stepping finds that state.
 alter @vclk[pulse] = [ 0 0 1 10n 10n 15.25u 30.52u ]
 option method=gear
 tran 1m 250m 0 1m uic

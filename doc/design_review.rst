@@ -3,10 +3,10 @@ SUBCIA design review
 
 The project's review table: each finding of the design review of the architecture (R1-R9) and each
 case of the second review of the plan, with the run that shows where it stands and that run's
-figure. Figures are from the whole sign-off run ``signoff run signoff/subcia.toml`` inside the
-fresh-clone ``.ci/run`` of 2026-12-26 on commit 692deff (ngspice 45 on the SKY130 kit; the pre-amplifier as its
-extracted layout, every other block as transistors on the schematic; 20 fixed-seed mismatch samples
-on cmrr and outdc) unless another run is named. Corners: tt (1.8 V, 27 C),
+figure. Figures are from the whole sign-off run ``signoff run signoff/subcia.toml`` of 2026-12-26 on
+commit 8d38617 (ngspice 45 on the SKY130 kit; the pre-amplifier as its extracted layout, every other
+block as transistors on the schematic; 20 fixed-seed mismatch samples on cmrr and outdc, every
+operating point of those runs from a power-up) unless another run is named. Corners: tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C).
 
 Findings R1-R9
@@ -24,32 +24,32 @@ Findings R1-R9
    * - R1
      - X and Z devices at different Vds
      - ``cmrr`` and ``func`` at vcm 0.3 and 0.7 V; Z1 current printed (``iz1_*_na``); ``make cmrr-terms`` for the copies' Vds margins
-     - where an operating point is found (89 of 120 cmrr runs): CMRR at least 72.6 dB (ss_cold vcm 0.7), with offset 68.7 dB (limit 66); func gain 39.70-39.88 dB; Z1 quiescent -68 to +75 nA, 791-1016 nA with 30 mV of offset; least Vds - Vdsat of the X and Z copies 43-66 mV in the probe runs (schematic)
-     - fixed in the circuit (copies' cascode gates track their own current, pairs' wells on VDD, ``doc/failures.md``); rows pending only for the 31 runs without an operating point
+     - all 120 cmrr runs: CMRR at least 72.58 dB (ss_cold vcm 0.7), with offset 68.74 dB (limit 66); func gain 39.71-39.89 dB; least Vds - Vdsat of the X and Z copies 43-66 mV in the probe runs (schematic, first-cut servo, an earlier ``make cmrr-terms``)
+     - fixed in the circuit (copies' cascode gates track their own current, pairs' wells on VDD, ``doc/failures.md``); met
    * - R2
      - output DC budget
      - ``outdc``, +/-30 mV, every corner; OTA input error and CS voltage printed
-     - err 12.6 mV worst (ss_cold; limit 20) over the 48 of 60 runs that find an operating point; 12 find none
-     - pending: operating points (``doc/failures.md``)
+     - err 12.84 mV worst (ff_hot sample 8; limit 20) over all 60 runs; OTA input error at most 0.475 mV (x 16.8 = 8.0 mV), VMID error at most 5.9 mV
+     - met
    * - R3
      - leakage into FB at ff_hot
      - ``outdc`` at ff_hot, ``ijfb_pa``
-     - net junction current into FB -0.077 pA at ff_hot (-0.0007 pA tt) against the 0.1 pA budget
-     - met
+     - net junction current into FB -0.077 pA at ff_hot against the 0.1 pA budget; the servo's own nodes: the split units' common sources NSC/POC leak 10.3/12.9 % of their branch current at 70 C (budget 1 %, ``doc/crossings.md``)
+     - FB met; the servo's node budget open (``signoff/pending``: crossings)
    * - R4
      - X-loop phase margin measurable
      - ``xloop_pm``, broken at XS by double injection, one value a DDCC
-     - 53.3-93.5 deg over DDCC1-4 and the three corners (limit 45); worst DDCC3 at ff_hot; DDCC1-2 87-93 deg with no lobe above the crossing since the nulling resistors were halved (``doc/failures.md``)
+     - 51.2-93.5 deg over DDCC1-4 and the three corners (limit 45); worst DDCC3 at ff_hot (the servo's larger input pair on TAP and VMID cost ~2.5 deg); DDCC1-2 87-93 deg with no lobe above the crossing since the nulling resistors were halved (``doc/failures.md``)
      - met
    * - R5
      - noise budget with servo and NMOS flicker
      - ``noise`` at tt and ss_cold, largest contributors printed
-     - 9.61 uVrms tt, 9.24 ss_cold (limit 20, stretch 10)
+     - 9.01 uVrms tt, 8.74 ss_cold (limit 20, stretch 10)
      - met
    * - R6
      - power-up with EN high; IREF missing
      - ``startup`` (row); ``iref_absent`` (the project's rows ``iref_absent``, ``iref_absent_peak``; ``make iref-absent``)
-     - ready 317 us tt, 500 us ss_cold, 139 us ff_hot (limit 1 ms); IREF absent (1 ms record): RDY 0, SHORT high, supply 0.45 uA tt, 0.37 uA ss_cold, 0.61 uA ff_hot, peak 0.61 uA ff_hot (limit 2 uA; 16.4, 6.0, 27.6 uA before the DDCCs' bias-absent hold)
+     - ready 372 us tt, 500 us ss_cold, 329 us ff_hot (limit 1 ms); IREF absent (1 ms record): RDY 0, SHORT high, supply 0.45 uA tt, 0.37 uA ss_cold, 0.61 uA ff_hot, peak 0.61 uA ff_hot (limit 2 uA; 16.4, 6.0, 27.6 uA before the DDCCs' bias-absent hold)
      - start-up and IREF-absent current met; the Icarus reset test (row ``logic_reset``, ``make logic``): 0 unknown outputs over 12 power-up and reset scenarios
    * - R7
      - servo bypass with electrode offset
@@ -59,12 +59,12 @@ Findings R1-R9
    * - R8
      - one-sided gain losses, C_FB
      - ``ac`` and ``func`` at every corner; R3/R4 = 84/5 units in ``netlist/subcia.spice``
-     - ac gain 39.92 tt, 39.93 ss_cold, 39.61 ff_hot dB; func 39.70-39.88 dB (limit 40 +/- 1)
+     - ac gain 39.93 tt, 39.94 ss_cold, 39.62 ff_hot dB; func 39.71-39.89 dB (limit 40 +/- 1)
      - met
    * - R9
      - sheet resistance and areas
      - the datasheet's area table (``make area``: device area and footprint from the netlists, the other blocks' drawn area estimated from the pre-amplifier's); ``signoff run signoff/preamp.toml`` (the drawn pre-amplifier)
-     - pre-amplifier 90 468 um2 drawn (``preamp_core.area_um2``), 4.4 times its devices' footprint; the servo the largest block (41 400 um2 of devices, 7 400 of them CS); the settle logic 986 um2 of cells (``make flow``)
+     - pre-amplifier 90 468 um2 drawn (``preamp_core.area_um2``), 4.4 times its devices' footprint; the servo the largest block (112 200 um2 of devices, 9 300 of them CS, 48 400 the split output's units); the settle logic 986 um2 of cells (``make flow``)
      - shown (``doc/datasheet.md``); the blocks other than the pre-amplifier are estimates
 
 Notes on the open findings
@@ -74,22 +74,17 @@ Notes on the open findings
 - **R1.** The X and Z copies' cascode gates are now set from replicas of the output stage's own
   current (VCPZ from 1/10 of the pull-up's, VCNZ from 1/20 of the pull-down's), the copies are wider,
   and the input pairs' n-wells sit on VDD; the common-mode error's terms and the three changes of
-  design are in ``doc/failures.md``. In every run that finds an operating point CMRR meets its limit,
-  with and without offset; the rows stay pending for the runs that find none.
+  design are in ``doc/failures.md``. Every one of the 120 cmrr runs now finds its operating points
+  (from a power-up, below) and meets its limit, with and without offset.
 - **R6, IREF absent.** With no IREF every DDCC's bias is off and its class-AB gates were left
   floating; DDCC4, whose X devices drive VMID with no cascode, then conducted 16-27 uA from VDD to
   VSS. Each DDCC now holds its class-AB gates and their bias nodes off while its own bias is absent
   (a copy of its VBN branch against a fixed long-PMOS pull-up, ``doc/failures.md``). Figures above
   are from the whole run (rows ``iref_absent``, ``iref_absent_peak``, ``startup``).
-- **R7.** The bypass run is at tt only. With FAST tied low, on the current design: the supply with
-  BYP high and 30 mV of offset reaches 19.8 uA, within the 20 uA of the idd row (which is taken with
-  the servo closed) by 0.2 uA. With the settle logic acting, OUT is back within 20 mV of VDD/2
-  within ~10 ms of BYP's fall, but when FAST ends (512 cycles, 15.6 ms) the servo's switch back to
-  its normal tail pulls OUT's mean ~0.5 V low and the normal-rate servo takes ~35 ms to return:
-  recovery 54 ms, and settle 54.1 ms against 128.2 ms (``doc/failures.md``). A one-off run with the
-  servo's nodes saved shows FB climbing 30 mV in ~5 ms as the OTA's mirror nodes leave their 16x
-  currents at different rates (NS and NR within a few ms, the PMOS mirror gate PD not by 24 ms);
-  the cure belongs to the servo cell with the peaking (the mirrors' poles), and stands open.
+- **R7.** The bypass run is at tt only (figures in the table). The servo's split output (the
+  peaking's fix, below) moved its mirror nodes' poles from ~35 Hz to ~1 kHz, so when FAST ends the
+  OTA's nodes follow its tail within a few ms: OUT's mean dips 17 mV where it dipped ~0.5 V, and
+  settle from EN is 27.6 ms (54.1 ms before; ``doc/failures.md``).
 
 Cases of the second review of the plan
 ---------------------------------------
@@ -117,9 +112,8 @@ worst CMRR with offset was 55.6 dB (ff_hot, vcm 0.3 V) and without 59.6 dB, beca
 pull-up copies sat in triode and the input pairs' Vds collapsed at the bottom of the common-mode
 range. After them (``doc/failures.md``: input pairs' n-wells on VDD, wider copies with cascode gates
 that track their own current), in the whole run with the pre-amplifier extracted, CMRR with offset
-is at least 68.7 dB (ss_cold, vcm 0.7 V, the input pairs' term) and without offset 72.6 dB, over the
-89 of 120 runs that find an operating point; the other 31 find none, so both rows stay in
-``signoff/pending``.
+is at least 68.74 dB (ss_cold, vcm 0.7 V, the input pairs' term) and without offset 72.58 dB, over
+all 120 runs, each with its operating points from a power-up; both rows are met.
 
 2. CLK stopping during the FAST count
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -166,14 +160,11 @@ said). Its findings, and where each stands:
      - major
      - operating points more fragile (xloop at ss_cold, the nominal tt cmrr on the schematic, 2 of 5
        extracted cmrr samples)
-     - ``gminfactor=3`` in the sign-off's options (tt, 10 samples: 1 failure against 2); the cause, a
-       fold on gmin stepping's path through the latched state, is in ``doc/failures.md``; the
-       whole run's count is in ``signoff/pending``. Tried since on the 30 failing runs of an earlier whole
-       run (decks re-run by hand): nodesets from the mismatch-free op with Newton first (5 rescued),
-       gminfactor 1.2 and 1.5 (6, 3), itl2 1000 (3 of 19, a good sample lost, 5x slower), a SHORT
-       held until a pA current lifts its node (none), DDCC3/4 sinks at 18 units (14 rescued, 1 of 10
-       good lost; built, it cost the pre-amplifier's gain at ff_hot, see D3)
-     - open
+     - the cause was gmin stepping's path through a latched branch that only its shunts create (case
+       L1 below); the cmrr and outdc benches now find every operating point by plain Newton from a
+       power-up's end state, and ``gminfactor`` left the sign-off options; the sign-off run on 8d38617
+       measures all 120 cmrr and 60 outdc runs
+     - fixed (the bench)
    * - D3
      - major
      - the kit's skew corner sf starves the class-AB stage (42 uA whole-amplifier supply at sf 1.8 V;
@@ -215,3 +206,49 @@ said). Its findings, and where each stands:
      - pull-up segments W=0.6: IREF-absent 0.45/0.37/0.61 uA (tt/ss_cold/ff_hot), start-up 317/500/139
        us, same as before; a slow IREF ramp is not simulated
      - fixed (release point: open)
+
+Review of the operating points and the servo's high-pass
+---------------------------------------------------------
+
+Two gaps that kept the amplifier's main figures unsigned after the corners-and-layout work, each with
+its failing case, its cause and the runs that cover it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 30 14
+
+   * - n
+     - failing case
+     - cause
+     - fix; the runs that cover it
+     - stands
+   * - L1
+     - 31 of 120 cmrr runs and 12 of 60 outdc runs ended with no operating point (sign-off run on
+       692deff), mostly the same samples at every corner (tt vcm 0.3 V: 4, 6, 7, 8, 12, 16, 17, 20)
+     - not a state of the circuit: a power-up transient from nothing ends in the working state in
+       failing and passing samples alike; the latched branch (VMID and OUT at the rail, FB at 0 V)
+       exists only under gmin stepping's shunts, which collapse each DDCC's nA-level sink bias VBN so
+       that nothing drives GP
+     - the cmrr and outdc benches power the amplifier up (``benches/inc/powerup.spice``: supply and
+       EN from 0 V in 1 us, CLK held low, 300 ms, Gear), read its end state back as ``.nodeset``
+       lines of a second pass and find every operating point by plain Newton; the post step fails a
+       run whose OUT or VMID drifts over 0.2 mV in the last 50 ms (at most 0.052 mV); every later
+       operating point must keep VMID within 50 mV of VDD/2 and OUT within 20 mV of the power-up's
+       end (at most 0.25 mV). Sign-off run on 8d38617: 120 of 120 cmrr runs, 60 of 60 outdc runs;
+       another draw (``--seed 7``) in ``doc/failures.md``. On the schematic the power-up stops
+       (``make cmrr-schematic``, open in ``signoff/pending``)
+     - fixed (extracted); schematic open
+   * - P1
+     - the high-pass peaked 2.20 dB (ff_hot; 2.10 tt, 1.90 ss_cold) at ~33 Hz: baseline ringing
+       after each electrode step, 1.6 dB more gain at 50 Hz than at 1 kHz
+     - the servo OTA's weak-inversion mirror nodes (4 000-10 000 um2 of gate at ~200 pA) put poles
+       near 20-35 Hz, not far above the loop's ~12 Hz crossover; the phase margin (66 deg) did not
+       show it
+     - the OTA's mirrors at 16 times the first cut's current, each side's copy split by 22 equal
+       common-gate units (one to FB, 21 to the rail): the nodes' poles near 1 kHz while gm stays 1.08-1.23 nS on 18.6 pF
+       of cap_mim_m3_1; sign-off run on 8d38617: hp_peak 0.370 / 0.339 / 0.386 dB (tt / ss_cold /
+       ff_hot), hp_corner 8.73-9.52 Hz, servo_pm 86.9-87.6 deg, out_dc 12.84 mV, settle 27.6 ms.
+       Costs: OTA offset sigma 0.295 mV against 0.212 mV (60 samples, ``servo_dc``), the split units'
+       common sources leak 10-13 % of their current at 70 C (``doc/crossings.md``), ~70 000 um2 more
+       gate (``doc/failures.md``)
+     - fixed; leakage budget open

@@ -15,9 +15,8 @@ LVS clean, whose extracted netlist every whole-amplifier deck simulates (`doc/la
 settle logic (`rtl/subcia_ctrl.sv`), which acts in the transistor runs through ngspice's d_cosim
 and is routed by the stock OpenROAD flow (`doc/ctrl.md`); a real-number SystemVerilog model whose
 parameters come from block benches at each corner (`doc/model.md`); and the datasheet
-(`doc/datasheet.md`). Open (`signoff/pending`): operating points that some mismatch samples do not
-find, which leaves the CMRR and output-offset rows unmeasured in those samples; the high-pass
-peaking; two block budgets at the crossings.
+(`doc/datasheet.md`). Open (`signoff/pending`): two block budgets at the crossings (DDCC4's X-loop
+bandwidth and the servo's leakage at 70 C).
 
 ## Block diagram
 
@@ -42,51 +41,59 @@ OUT - VMID = 6 (R1/R2) (R3/R4) (V_INP - V_INN) in band; f_hp = gm/(2 pi CS) of t
 
 ## Results
 
-Every figure below is from the whole sign-off run `signoff run signoff/subcia.toml` inside the
-fresh-clone `.ci/run` of 2026-12-26 on commit 692deff (ngspice 45, the SKY130 kit): the
-pre-amplifier as its extracted layout, every other block as transistors on the schematic, the
+Every figure below is from the whole sign-off run `signoff run signoff/subcia.toml` of 2026-12-26
+on commit 8d38617 (ngspice 45, the SKY130 kit; SIGNOFF PASS, four of four planted faults caught):
+the pre-amplifier as its extracted layout, every other block as transistors on the schematic, the
 settle logic acting through d_cosim; three corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot
-1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc. "Worst" is over every corner,
-sample and common-mode level that the row names. Rows not met stand in `signoff/pending`; the
-datasheet (`doc/datasheet.md`) gives each row's worst sample, its source and the error budgets.
+1.98 V 70 C), 20 fixed-seed mismatch samples on cmrr and outdc, whose every operating point is found
+from a power-up. "Worst" is over every corner, sample and common-mode level that the row names.
+The datasheet (`doc/datasheet.md`) gives each row's worst sample, its source and the error budgets.
 
 | row | limit | figure (worst; corner) | run | stands |
 |---|---|---|---|---|
-| gain_1k | 40 +/- 1 dB | 39.61 dB ff_hot; 39.92 tt; 39.93 ss_cold | `ac` | met |
+| gain_1k | 40 +/- 1 dB | 39.62 dB ff_hot; 39.93 tt; 39.94 ss_cold | `ac` | met |
 | bw_upper | >= 10 kHz | 16.7 kHz ss_cold; 18.5 kHz tt; 20.8 kHz ff_hot | `ac` | met |
-| hp_corner | 5-50 Hz | 11.9 Hz ss_cold; 12.4 tt; 12.5 ff_hot | `ac` | met |
-| hp_peak (project's own) | <= 0.5 dB | 2.20 dB ff_hot; 2.10 tt; 1.90 ss_cold | `ac` | not met |
-| cmrr_50hz | >= 66 dB | 72.6 dB ss_cold vcm 0.7 V; 78.3 dB tt; 82.7 dB ff_hot, over the 89 of 120 runs that find an operating point; 31 find none (tt 17, ff_hot 13, ss_cold 1) | `cmrr` | not measured in every run |
+| hp_corner | 5-50 Hz | 8.73 Hz ss_cold; 9.32 tt; 9.52 ff_hot | `ac` | met |
+| hp_peak (project's own) | <= 0.5 dB | 0.386 dB ff_hot; 0.370 tt; 0.339 ss_cold | `ac` | met |
+| cmrr_50hz | >= 66 dB | 72.58 dB ss_cold vcm 0.7 V; 78.28 dB tt; 82.70 dB ff_hot; 120 of 120 runs | `cmrr` | met |
 | cmrr_50hz_stretch | >= 80 dB | as above | `cmrr` | not met (stretch) |
-| cmrr_50hz_offset (project's own) | >= 66 dB | 68.7 dB ss_cold vcm 0.7 V; 70.3 dB ff_hot; 72.5 dB tt, same 89 runs | `cmrr` | not measured in every run |
-| out_dc | <= 20 mV | 12.6 mV ss_cold, over the 48 of 60 runs that find an operating point; 12 find none (tt 5, ff_hot 6, ss_cold 1) | `outdc` | not measured in every run |
-| noise | <= 20 uVrms | 9.61 uVrms tt; 9.24 ss_cold | `noise` | met |
-| noise_stretch | <= 10 uVrms | 9.61 uVrms tt | `noise` | met (stretch) |
-| idd | <= 20 uA | 14.8 uA tt | `idd` | met |
-| servo_pm | >= 60 deg | 65.7 deg ff_hot; 67.2 tt; 69.9 ss_cold | `servo_pm` | met |
-| xloop_pm | >= 45 deg | 53.3 deg (DDCC3, ff_hot); DDCC1-2 87-93, DDCC4 65-79 over the corners | `xloop_pm` | met |
-| startup | <= 1 ms | 500 us ss_cold; 317 tt; 139 ff_hot | `startup` | met |
-| func_gain | 40 +/- 1 dB | 39.70-39.88 dB, vcm 0.3 and 0.7 V | `func` | met |
-| func_thd | <= 1 % | 0.15 % ff_hot; 0.05 % tt | `func` | met |
-| settle | <= 300 ms | 54.1 ms tt with the settle logic acting (128.2 ms with FAST tied low) | `settle` | met |
+| cmrr_50hz_offset (project's own) | >= 66 dB | 68.74 dB ss_cold vcm 0.7 V; 70.35 dB ff_hot; 72.56 dB tt; the same 120 runs | `cmrr` | met |
+| out_dc | <= 20 mV | 12.84 mV ff_hot; 12.32 ss_cold; 11.78 tt; 60 of 60 runs | `outdc` | met |
+| noise | <= 20 uVrms | 9.01 uVrms tt; 8.74 ss_cold | `noise` | met |
+| noise_stretch | <= 10 uVrms | 9.01 uVrms tt | `noise` | met (stretch) |
+| idd | <= 20 uA | 14.85 uA tt | `idd` | met |
+| servo_pm | >= 60 deg | 86.9 deg ff_hot; 87.3 tt; 87.6 ss_cold | `servo_pm` | met |
+| xloop_pm | >= 45 deg | 51.2 deg (DDCC3, ff_hot); DDCC1-2 87-93, DDCC4 53-65 over the corners | `xloop_pm` | met |
+| startup | <= 1 ms | 500 us ss_cold; 372 tt; 329 ff_hot | `startup` | met |
+| func_gain | 40 +/- 1 dB | 39.71-39.89 dB, vcm 0.3 and 0.7 V | `func` | met |
+| func_thd | <= 1 % | 0.15 % ff_hot; 0.06 % tt | `func` | met |
+| settle | <= 300 ms | 27.6 ms tt, the settle logic acting | `settle` | met |
 | iref_absent (project's own) | <= 2 uA, IREF pin open | 0.61 uA ff_hot; 0.45 tt; 0.37 ss_cold; peak (row iref_absent_peak) 0.61 uA ff_hot | `iref_absent` | met |
-| model_gain | <= 0.3 dB | 0.0071 dB ff_hot (39.613 against 39.606 dB); 0.0065 tt; 0.0036 ss_cold (the model against the transistors' 1 kHz gain at each corner) | `model` | met |
-| model_ecg_length, model_ecg_hum | >= 60 s; <= 10 uV | 60 s; 0.016 uV (tt, nominal parameters: the model's CM gain is the systematic part only) | `model_ecg` | met |
+| model_gain | <= 0.3 dB | 0.024 dB tt and ff_hot; 0.019 ss_cold (the model against the transistors' 1 kHz gain at each corner) | `model` | met |
+| model_ecg_length, model_ecg_hum | >= 60 s; <= 10 uV | 60 s; 0.011 uV (tt, nominal parameters: the model's CM gain is the systematic part only) | `model_ecg` | met |
 | logic_bench, logic_reset | 0; 0 | 0 failures of 42 checks; 0 unknown outputs (Icarus, RTL around the model) | `logic` | met |
 | flow_setup, flow_hold, flow_derate, flow_violations | >= 0 ns; >= 0 ns; >= 5 %; 0 | 24 410 ns (slow); 0.104 ns (fast); 5.00 %; 0 (stock OpenROAD flow, sky130hd) | `flow` | met |
-| preamp_gain (extracted) | 15.06-16.06 dB | `signoff run signoff/preamp.toml` in the same `.ci/run`: SIGNOFF PASS (DRC, LVS, the row at three corners; figures in `doc/layout.md`) | `preamp` | met |
+| preamp_gain (extracted) | 15.06-16.06 dB | `signoff run signoff/preamp.toml`: SIGNOFF PASS (DRC, LVS, the row at three corners; figures in `doc/layout.md`) | `preamp` | met |
 
-Where an operating point is found, every CMRR figure meets its limit: the design changes that
-brought CMRR from 59.6 dB (worst, with offset 55.6 dB) to these figures, and the split of the
-common-mode error into its terms, are in `doc/failures.md` and the datasheet's budget. In 31 of the
-120 cmrr runs (12 of 60 outdc runs) ngspice's gmin stepping, which every operating point here
-needs, meets a fold through the latched state and fails (`doc/failures.md`, with the options,
-nodesets and circuit trials tried on it); whether the circuit has that state, or only gmin
-stepping's shunted circuit does, no run here has shown.
+Open (`signoff/pending`): CMRR on the schematic, whose power-up transient stops with ngspice's
+"timestep too small" (`make cmrr-schematic`; the extracted runs above all complete), and two block
+budgets at the crossings.
 
-The settle logic brings the output to VDD/2 within ~10 ms of EN, but when FAST ends the servo OTA's
-mirrors leave their 16x currents at different rates and OUT's mean dips ~0.5 V before the
-normal-rate servo returns it: settle is 54.1 ms, not ~10 ms (`doc/failures.md`, `doc/ctrl.md`).
+**Operating points.** The cmrr and outdc runs that gmin stepping used to lose (31 of 120 and 12 of
+60 in the run on 692deff) were never a state of the circuit: a power-up transient from nothing ends
+in the working state in every sample, and the latched branch exists only under gmin stepping's
+shunts. Each cmrr and outdc run now powers the amplifier up for 300 ms (`benches/inc/powerup.spice`),
+reads the end state back as `.nodeset` lines and finds its operating points by plain Newton; it
+fails when OUT or VMID still drifts (over 0.2 mV in the last 50 ms) or when a later operating point
+leaves the power-up's state. Another draw of samples (`--seed 7`, tt and ss_cold, vcm 0.3 V, cmrr
+and outdc; `doc/failures.md`) measured every one of its 80 runs: CMRR at least 78.6 dB, with offset
+74.1 dB, out_dc at most 8.5 mV.
+
+**The servo's high-pass.** The servo OTA's mirrors now run at 16 times the first cut's current, and
+each side's copy is split by 22 equal common-gate units so that FB still gets 38 pA a side: the mirror poles moved from ~35 Hz to ~1 kHz, the
+peaking fell from 2.20 to 0.39 dB, and FAST's end no longer disturbs OUT (a 17 mV dip where it was
+~0.5 V), so settle is 27.6 ms. Its costs (OTA offset sigma 0.295 mV against 0.212, the split units'
+leakage at 70 C, area) are in `doc/failures.md`.
 
 ![pre-amplifier layout (GDS from layout/preamp.tcl; make layout-png)](doc/preamp_layout.png)
 
@@ -120,7 +127,8 @@ extracted, before the settle logic, the model and the flow were built): the one 
 (12.3 min then, 10-12 min with the settle logic; one ngspice thread) is the critical path, so more
 cores do not shorten it. The four benches added since (model, model_ecg, logic, flow) took 1 min 3 s
 wall and 2.7 CPU-minutes together at tt (`signoff sim ... model model_ecg logic flow -j 4`,
-2026-12-26); `make typical` as a whole was not rerun.
+2026-12-26). Since the split-output servo the settle transient is shorter (settle 27.6 ms, 7.9 min of run) and the supply-ramp benches longer (startup 4-5 min at ss_cold and ff_hot;
+`doc/failures.md`); `make typical` as a whole was not rerun.
 
 `make crossings` runs each block's shortest bench (and the DDCC's and the servo's DC benches) once
 at tt and at three crossings of the specification's ranges (ss 1.62 V 0 C with res/cap low; ff
@@ -132,23 +140,24 @@ Both first run `.ci/setup` (`make setup`), which installs the missing Debian and
 and fails on a missing tool or kit.
 
 `.ci/run` installs the packages, builds everything from source (netlists and the layout), runs
-`make test`, then `signoff run` whole on `signoff/preamp.toml` (SIGNOFF PASS) and on
-`signoff/subcia.toml` (SIGNOFF OPEN: everything that fails is in `signoff/pending`). On a fresh
-clone with an empty HOME it took 29 min 32 s on 8 cores (2026-12-26, commit 243cacf, nothing else
-running; the rows of subcia.toml 27.6 min of it, its four planted faults 54 s), within the 30 min
-aim by a small margin; the run on 692deff, whose figures are quoted above and are the same, took
-27 min 24 s. The long benches (cmrr, outdc, func, settle, bypass) use ngspice's KLU solver, which gives the
-same figures in 0.55-0.72 of the time (`doc/failures.md`); the 120 cmrr runs come first in the order
-of the rows, and the one settle transient (10-12 min with the extracted pre-amplifier) starts after
-them and is the critical path. The model (three corners and the ECG record), the logic bench and
-the flow add about 5 CPU-minutes. On 2 cores the same work (~165 CPU-minutes; estimated, not run)
-would take about 85 minutes, within CI's 120 min.
+`make test`, then `signoff run` whole on `signoff/preamp.toml` and on `signoff/subcia.toml` (both
+SIGNOFF PASS; `signoff/pending` holds only the project's own open items). CI_TIME_LINE
+The sign-off run on 8d38617 alone took 32 min 33 s on 8 cores (its four planted faults 290 s of it),
+over the 30 min aim: the power-up of each cmrr and outdc run costs 25-35 CPU-s (55 s went to gmin
+stepping before), but the supply ramps of startup and iref_absent became slow with the split-output
+servo (4-5 min for a run at ss_cold and ff_hot, `doc/failures.md`), and the one settle transient
+(7.9 min) started only 19.7 min into the run, once the rows before it had their cores. The long benches (cmrr, outdc,
+func, settle, bypass) use ngspice's KLU solver, which gives the same figures in 0.55-0.72 of the
+time (`doc/failures.md`). On 2 cores the same work (~185 CPU-minutes in the run on 8d38617) would
+take about 95 minutes (estimated, not run), within CI's 120 min.
 
 Other targets: `make model` (the model's benches at tt and the 60 s ECG-like record), `make
 logic` (the settle logic's bench and reset test), `make flow` (its OpenROAD flow, about a minute),
 `make area` and `make datasheet-plots` (the datasheet's area table and plots), `make bypass` (a
 design-review run, figures in `doc/design_review.rst`),
-`make iref-absent` (the iref_absent rows' bench at the three corners), `make cmrr-terms` (the cmrr
+`make iref-absent` (the iref_absent rows' bench at the three corners), `make enlow` (supply current
+and OUT with EN low at the three corners, for the datasheet), `make cmrr-schematic` (the cmrr rows'
+120 runs on the schematic; their power-up stops there, `signoff/pending`), `make cmrr-terms` (the cmrr
 bench on the schematic with the copies' Vds margins), `make layout` (the pre-amplifier's GDS and
 its LVS schematic in build/layout; `make test` runs it) and `make layout-png`.
 
@@ -159,7 +168,7 @@ its LVS schematic in build/layout; `make test` runs it) and `make layout-png`.
 | `cells/*.sch` | leaf cells (xschem): `ddcc` (DDCC1-3), `ddcc4` (VMID follower), `servo`, `bias`, `refdiv`, `shortlogic` |
 | `netlist/preamp.spice`, `netlist/subcia.spice`, `netlist/runit.spice` | the levels above, hand-written SPICE |
 | `layout/preamp.tcl`, `layout/draw.tcl` | the pre-amplifier's layout, drawn by Magic from the kit's device procedures (`doc/layout.md`); `layout/plot.py` its picture |
-| `benches/*.sp` | one ngspice deck per row group; `benches/inc/frame.spice` holds the electrodes, leads, load and reference |
+| `benches/*.sp` | one ngspice deck per row group; `benches/inc/frame.spice` holds the electrodes, leads, load and reference; `benches/inc/powerup.spice` and `nodeset_pass.sh` the cmrr and outdc decks' power-up and second pass (tested by `tests/test_powerup.py`) |
 | `benches/post/` | measurement code (figures from what a deck wrote), tested by `tests/test_meas.py` |
 | `benches/report/` | tables from signoff's runs: `spec_table.py` (make typical), `crossings_table.py` (doc/crossings.md); tested by `tests/test_report.py`, `tests/test_crossings.py` |
 | `benches/blocks/` | block benches of the leaf cells, with their configurations; `crossings.toml` for `make crossings` |

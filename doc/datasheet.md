@@ -138,33 +138,37 @@ current in; its n+ cascode drain and the SHORT switch's take it out).
 
 ## Results
 
-Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C). Worst is over every corner,
-sample and common-mode level that the row names. Rows not met stand in `signoff/pending`.
+From the whole sign-off run `signoff run signoff/subcia.toml` on commit 8d38617 (2026-12-26, 8
+cores, 32 min 33 s; SIGNOFF PASS, all four planted faults caught): the pre-amplifier as its
+extracted layout, every other block on the schematic, the settle logic acting through d_cosim.
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ff_hot (1.98 V, 70 C). Worst is over every
+corner, sample and common-mode level that the row names; every cmrr and outdc run finds its
+operating points from a power-up (test conditions above).
 
 | row | limit | figure (worst) | worst at | source | bench | stands |
 |---|---|---|---|---|---|---|
-| gain_1k | 40 +/- 1 dB | 39.61 dB (tt 39.92, ss_cold 39.93) | ff_hot | extracted | ac | met |
+| gain_1k | 40 +/- 1 dB | 39.62 dB (tt 39.93, ss_cold 39.94) | ff_hot | extracted | ac | met |
 | bw_upper | >= 10 kHz | 16.7 kHz (tt 18.5, ff_hot 20.8) | ss_cold | extracted | ac | met |
-| hp_corner | 5-50 Hz | 11.9-12.5 Hz | ss_cold (low end) | extracted | ac | met |
-| hp_peak (project's) | <= 0.5 dB | 2.20 dB (tt 2.10, ss_cold 1.90) | ff_hot | extracted | ac | not met |
-| cmrr_50hz | >= 66 dB | 72.6 dB over the 89 of 120 runs that find an operating point (tt 78.3, ff_hot 82.7); 31 find none (tt 17, ff_hot 13, ss_cold 1) | ss_cold vcm 0.7 V sample 2 | extracted, 20 samples | cmrr | not measured in every run |
+| hp_corner | 5-50 Hz | 8.73-9.52 Hz (tt 9.32) | ss_cold (low end) | extracted | ac | met |
+| hp_peak (project's) | <= 0.5 dB | 0.386 dB (tt 0.370, ss_cold 0.339) | ff_hot | extracted | ac | met |
+| cmrr_50hz | >= 66 dB | 72.58 dB over 120 of 120 runs (tt 78.28, ff_hot 82.70) | ss_cold vcm 0.7 V sample 2 | extracted, 20 samples | cmrr | met |
 | cmrr_50hz_stretch | >= 80 dB | as above | | extracted | cmrr | not met (stretch) |
-| cmrr_50hz_offset (project's) | >= 66 dB | 68.7 dB, same 89 runs (tt 72.5, ff_hot 70.3) | ss_cold vcm 0.7 V sample 16 | extracted, 20 samples | cmrr | not measured in every run |
-| out_dc | <= 20 mV | 12.6 mV over the 48 of 60 runs that find an operating point (tt 12.1, ff_hot 12.1); 12 find none (tt 5, ff_hot 6, ss_cold 1) | ss_cold sample 14 | extracted, 20 samples | outdc | not measured in every run |
-| noise | <= 20 uVrms | 9.61 uVrms (ss_cold 9.24) | tt | extracted | noise | met |
-| noise_stretch | <= 10 uVrms | 9.61 uVrms | tt | extracted | noise | met (stretch) |
-| idd | <= 20 uA | 14.8 uA | tt | extracted | idd | met |
-| servo_pm | >= 60 deg | 65.7 deg (tt 67.2, ss_cold 69.9) | ff_hot | extracted | servo_pm | met |
-| xloop_pm | >= 45 deg | 53.3 deg (DDCC3; DDCC1-2 87-93, DDCC4 65-79) | ff_hot | extracted | xloop_pm | met |
-| startup | <= 1 ms | 500 us (tt 317, ff_hot 139) | ss_cold | extracted | startup | met |
-| func_gain | 40 +/- 1 dB | 39.70-39.88 dB | ss_cold vcm 0.7 V | extracted | func | met |
-| func_thd | <= 1 % | 0.146 % (tt 0.052) | ff_hot vcm 0.3 V | extracted | func | met |
-| settle | <= 300 ms | 54.1 ms, the settle logic acting (128.2 ms with FAST tied low) | tt | extracted | settle | met |
+| cmrr_50hz_offset (project's) | >= 66 dB | 68.74 dB, the same 120 runs (tt 72.56, ff_hot 70.35) | ss_cold vcm 0.7 V sample 16 | extracted, 20 samples | cmrr | met |
+| out_dc | <= 20 mV | 12.84 mV over 60 of 60 runs (tt 11.78, ss_cold 12.32) | ff_hot sample 8 | extracted, 20 samples | outdc | met |
+| noise | <= 20 uVrms | 9.01 uVrms (ss_cold 8.74) | tt | extracted | noise | met |
+| noise_stretch | <= 10 uVrms | 9.01 uVrms | tt | extracted | noise | met (stretch) |
+| idd | <= 20 uA | 14.85 uA | tt | extracted | idd | met |
+| servo_pm | >= 60 deg | 86.9 deg (tt 87.3, ss_cold 87.6) | ff_hot | extracted | servo_pm | met |
+| xloop_pm | >= 45 deg | 51.2 deg (DDCC3; DDCC1-2 87-93, DDCC4 53-65) | ff_hot | extracted | xloop_pm | met |
+| startup | <= 1 ms | 500 us (tt 372, ff_hot 329) | ss_cold | extracted | startup | met |
+| func_gain | 40 +/- 1 dB | 39.71-39.89 dB | ss_cold vcm 0.7 V | extracted | func | met |
+| func_thd | <= 1 % | 0.152 % (tt 0.059) | ff_hot vcm 0.3 V | extracted | func | met |
+| settle | <= 300 ms | 27.6 ms, the settle logic acting | tt | extracted | settle | met |
 | iref_absent (project's) | <= 2 uA | 0.61 uA (tt 0.45, ss_cold 0.37) | ff_hot | extracted | iref_absent | met |
 | iref_absent_peak (project's) | <= 2 uA | 0.61 uA | ff_hot | extracted | iref_absent | met |
-| model_gain | <= 0.3 dB | 0.0071 dB (tt 0.0065, ss_cold 0.0036) | ff_hot | model against extracted | model | met |
+| model_gain | <= 0.3 dB | 0.024 dB (ss_cold 0.019) | tt, ff_hot | model against extracted | model | met |
 | model_ecg_length | >= 60 s | 60 s | tt | model | model_ecg | met |
-| model_ecg_hum | <= 10 uV | 0.016 uV | tt | model | model_ecg | met |
+| model_ecg_hum | <= 10 uV | 0.011 uV | tt | model | model_ecg | met |
 | logic_bench | 0 failures | 0 of 42 checks | | RTL (Icarus) | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL (Icarus) | logic | met |
 | flow_setup | >= 0 ns | 24 410 ns (period 30 518 ns) | slow (ss -40 C 1.60 V) | routed cells | flow | met |
@@ -173,10 +177,19 @@ sample and common-mode level that the row names. Rows not met stand in `signoff/
 | flow_violations | 0 | 0 | | routed cells | flow | met |
 | preamp_gain (signoff/preamp.toml) | 15.06-16.06 dB | SIGNOFF PASS: DRC and LVS clean, the row at three corners (`doc/layout.md`) | | extracted | preamp_gain | met |
 
-Other figures of the same run: the settle logic's FAST acts in every whole-amplifier deck (d_cosim,
-`doc/ctrl.md`); with CLK running from EN, OUT reaches VDD/2 within ~10 ms, and FAST's end (15.6 ms
-after its start) disturbs it (below). The bypass run (`make bypass`, tt, outside CI, 2026-12-26):
-DC-coupled gain 39.73 dB, recovery 54 ms after BYP falls with FAST (76.2 ms without).
+Power-up figures of the same run: OUT's drift over the power-up's last 50 ms at most 0.052 mV
+(outdc, ss_cold sample 12; 0.00055 mV in the cmrr runs, whose power-up has no offset to hold), VMID's
+at most 0.00001 mV; every later operating point within 0.25 mV of the power-up's OUT (`pu_op_dev_mv`).
+
+**CMRR on the schematic** (`make cmrr-schematic`: the same 120 runs with every block on the
+schematic, outside CI, 2026-12-26 on commit 8d38617): not measured. 117 of the 120 power-up
+transients stop with ngspice's "timestep too small" within their first 25 us; the extracted
+pre-amplifier's wiring capacitance carries the same power-up through in all 120 sign-off runs. On
+one of the runs (tt, vcm 0.7 V, sample 1) the first-cut servo completes it, and the built servo's
+FAST tail (560/10 PMOS, ~47 pF of gate on minimum-size switches) is where the stop starts; a slower
+ramp, the trapezoidal rule or a small capacitance on every node did not carry it through
+(`doc/failures.md`). The item is open in `signoff/pending`; the schematic's CMRR stands as last
+measured with the first-cut servo and gmin stepping (`make cmrr-terms`, `doc/failures.md`).
 
 ![gain and phase](plots/gain_phase.png)
 
@@ -186,13 +199,20 @@ DC-coupled gain 39.73 dB, recovery 54 ms after BYP falls with FAST (76.2 ms with
 
 ![settle from EN](plots/settle.png)
 
-The settle transient shows the one weakness the logic brings out: when FAST ends, the servo OTA's
-mirror nodes leave their 16x currents at different rates, FB moves ~30 mV, and OUT's mean dips
-~0.5 V before the normal-rate servo brings it back; settle is 54.1 ms where ~10 ms was planned
+The settle transient: with CLK running from EN, OUT's mean reaches VDD/2 about 12 ms after EN; when
+FAST ends (15.6 ms after its start) it dips 17 mV before the normal-rate servo holds it; settle
+27.6 ms. The servo's split output (mirrors at 16 times the first cut's current, FB fed by one of 22
+splitting units a side) moved its nodes' poles to ~1 kHz, which took FAST's end step from ~0.5 V to 17 mV and the peaking from 2.2 dB to 0.39 dB
 (`doc/failures.md`). The model does not carry this step (`doc/model.md`).
 
-**Enable low.** Not measured in this run: the supply current and the output's level with EN = 0 are
-not a row and no bench takes them; with the bias off the output stage is not driven.
+**Enable low** (`make enlow`: benches/enlow.sp at the three corners, 2026-12-26 on the design of
+commit 8d38617, the pre-amplifier extracted). With EN held low from power-up (supply ramped from 0 V
+in 1 us, CLK held low) the bench supply draws 52.4 nA at tt, 51.6 nA at ss_cold and 124 nA at ff_hot
+over 200-250 ms, of which 50 nA is the bench reference current into IREF: the amplifier's own
+current is 2.4 nA (tt), 1.6 nA (ss_cold) and 74 nA (ff_hot, leakage at 70 C). OUT is not driven: it
+and VMID float together through R3 and R4, moved by leakage alone. 250 ms after power-up OUT reads
+1.18 V and rises at 1.3 V/s at tt (towards VDD), sits at VDD (1.98 V) at ff_hot, and reads 0.70 V,
+falling at 5 mV/s, at ss_cold. A load on OUT sets its level while EN is low.
 
 
 ## Error budget
@@ -200,45 +220,45 @@ not a row and no bench takes them; with the bias off the output stage is not dri
 Each budget of `architecture.md` against the terms that the sign-off run's benches print (same run).
 
 **CMRR at 50 Hz** (limit 66 dB). The cmrr bench splits the common-mode gain into its terms, each
-printed as the CMRR it alone would give; worst over the 89 runs that find an operating point:
+printed as the CMRR it alone would give; worst over the 120 runs:
 
 | term | allocation | offset 0 | +/-30 mV offset |
 |---|---|---|---|
 | pre-amplifier input pairs (pair offsets, tail impedance; body-effect mismatch is not in the kit's model, review D4) | >= 72 dB | 74.0 dB (ss_cold) | 68.7 dB (ss_cold) |
 | pre-amplifier X/Z copies (the copy ratio moving with the common mode) | (in the 72 dB) | 79.9 dB (ss_cold) | 71.8 dB (ff_hot) |
-| second stage (DDCC3's pairs on the residual output common mode) | >= 90 dB | 110.7 dB | 108.4 dB |
+| second stage (DDCC3's pairs on the residual output common mode) | >= 90 dB | 112.6 dB | 110.3 dB |
 | whole (measured; the terms are complex gains and add as such) | >= 66 dB | 72.6 dB | 68.7 dB |
 
 The pre-amplifier's pairs take the budget; its copies, allotted nothing apart, cost up to 3 dB with
-offset. The second stage keeps 18 dB of margin.
+offset. The second stage keeps 20 dB of margin.
 
-**Output DC** (limit 20 mV, +/-30 mV of electrode offset, 48 runs that find an operating point):
+**Output DC** (limit 20 mV, +/-30 mV of electrode offset, 60 runs):
 
 | term | allocation | measured worst |
 |---|---|---|
-| servo OTA's input error x R3/R3a (16.8) | random, with VMID's: <= 10 mV (3 sigma) | 0.598 mV x 16.8 = 10.0 mV (ss_cold) |
-| VMID's error against VDD/2 (DDCC4 follower, divider) | (in the 10 mV) | 5.9 mV (ff_hot, ss_cold) |
+| servo OTA's input error x R3/R3a (16.8) | random, with VMID's: <= 10 mV (3 sigma) | 0.475 mV x 16.8 = 8.0 mV (ff_hot) |
+| VMID's error against VDD/2 (DDCC4 follower, divider) | (in the 10 mV) | 5.9 mV (ff_hot) |
 | systematic (servo DC gain, leakage into FB) | <= 5 mV | FB's net junction current 0.077 pA at ff_hot (budget 0.1 pA) |
-| whole | <= 20 mV | 12.6 mV (ss_cold sample 14) |
+| whole | <= 20 mV | 12.8 mV (ff_hot sample 8) |
 
-The OTA term alone reaches the random allocation; the VMID term, not budgeted apart, brings the
-sum to 12.6 mV, inside the limit with 7.4 mV to spare.
+The OTA term takes 80 % of the random allocation; with the VMID term, not budgeted apart, the
+worst sample reads 12.8 mV, inside the limit with 7.2 mV to spare.
 
 **Noise** (limit 20 uVrms, 10 Hz-5 kHz). The noise bench splits its input-referred total by block
-over its .noise sweep, 5 Hz-10 kHz (wider than the row's band, so the blocks add to 12.3 uVrms at
-tt where the row's band reads 9.61):
+over its .noise sweep, 5 Hz-10 kHz (wider than the row's band, so the blocks add to 11.3 uVrms at
+tt where the row's band reads 9.01):
 
 | block | allocation (architecture.md) | tt | ss_cold |
 |---|---|---|---|
 | pre-amplifier (pairs, sinks, R1, R2) | 1.5 + 5 + 6 + 6 uV in RSS, 9.9 uV | 10.2 uV | 9.9 uV |
 | second stage (DDCC3, R3, R4), by /6 | <= 2 uV | 3.7 uV | 3.5 uV |
-| servo | 5 uV at 10 pF | 5.5 uV | 4.9 uV |
-| VMID (DDCC4, divider) and bias | - | 0.3 + 0.3 uV | 0.3 + 0.3 uV |
+| servo | 5 uV at 10 pF | 2.8 uV | 2.5 uV |
+| VMID (DDCC4, divider) and bias | - | 0.3 + 0.07 uV | 0.3 + 0.06 uV |
 | 10 kOhm leads | 1.3 uV | 1.8 uV | 1.7 uV |
-| total in the row's band | <= 20 uV (10 stretch) | 9.61 uV | 9.24 uV |
+| total in the row's band | <= 20 uV (10 stretch) | 9.01 uV | 8.74 uV |
 
-The second stage and the servo sit above their allocations in the wider band; the total meets the
-row and the stretch.
+The second stage sits above its allocation in the wider band (its sinks MSA/MSB lead the list); the
+total meets the row and the stretch.
 
 
 ## Area
@@ -255,27 +275,31 @@ the settle logic's standard cells from its flow (`make flow`, doc/ctrl.md).
 | DDCC3 | 4 155 | 9 363 | ~41 300 estimate |
 | DDCC4 (VMID) | 4 796 | 10 141 | ~44 700 estimate |
 | R3a, R3b, R4 | 1 228 | 5 267 | ~23 200 estimate |
-| servo (OTA, CS, switch) | 41 386 | 50 725 | ~223 800 estimate |
+| servo (OTA, CS, switch) | 112 162 | 141 888 | ~626 100 estimate |
 | bias | 1 097 | 3 776 | ~16 700 estimate |
 | divider | 1 402 | 9 531 | ~42 100 estimate |
 | SHORT logic | 2 | 64 | ~300 estimate |
 | settle logic (16 flip-flops, 986 um2 of cells on a 53.3 x 53.3 um routed block) | | | 986 cells |
-| whole | 63 777 | 110 354 | ~484 000 estimate |
+| whole | 134 553 | 201 518 | ~885 900 estimate |
 
-The servo is half of it: CS (7 440 um2 of MIM) and the OTA's mirrors, sized for their offset
-(4 000-8 000 um2 of gate each). The estimate is coarse: the pre-amplifier's ratio carries its
-common-centroid pairs, dummies and guard rings, which the servo's large devices need less of.
+The servo is over two thirds of it: its split output (22 current-splitting units a side, 48 400 um2
+of L=20 gate, sized for their offset), the input pair (2 x 10 000 um2), the mirrors (4 000-8 000
+um2 of gate each) and CS (9 300 um2 of MIM). The estimate is coarse: the pre-amplifier's ratio
+carries its common-centroid pairs, dummies and guard rings, which the servo's large devices need
+less of.
 
 
 ## What was not run
 
-- The supply current and the output with EN low: no bench takes them.
-- CMRR on the schematic at every corner (the row runs with the pre-amplifier extracted at every
-  corner); the 31 cmrr runs and 12 outdc runs with no operating point (`signoff/pending`).
+- CMRR on the schematic: `make cmrr-schematic` ran and measured none of its 120 runs (above; open in
+  `signoff/pending`); the row runs with the pre-amplifier extracted at every corner.
+- An operating point with EN low at ss_cold (ngspice finds none; the EN-low figures above are from
+  a transient).
 - The kit's skew corners (sf, fs) and the crossings of every block beyond its shortest bench
   (`doc/crossings.md` lists what ran there).
 - Noise in transient (ngspice's devices are silent there): every noise figure is .noise's estimate.
-- The bypass and settle runs at ss_cold and ff_hot; the bypass run is a make target at tt.
+- The bypass and settle runs at ss_cold and ff_hot; the bypass run is a make target at tt, not rerun
+  with the split-output servo.
 - The settle logic's gate-level netlist beside the transistors (d_cosim runs the RTL), and KLayout
   DRC of its routed block (the router's own check only).
 - The layout of every block but the pre-amplifier: their areas above are estimates.

@@ -491,6 +491,22 @@ with the built servo are in the sign-off run (README).
   its end by 194 ms in all 20 samples and drifts at most 0.052 mV over the last 50 ms
   (`signoff sim signoff/subcia.toml outdc --corner ss_cold --samples 20 -j 7`, worst out_dc 12.32 mV).
 
+**The power-up does not run on the schematic with the split-output servo (`make cmrr-schematic`).**
+Symptom: with every block on the schematic, 117 of the 120 cmrr runs stop in the power-up transient
+with "timestep too small" (delmin, "cause unrecorded") within its first 25 us; the same runs with
+the extracted pre-amplifier all complete (sign-off run on 8d38617), and with the first-cut servo put
+back into the schematic netlist the same run (tt vcm 0.7 V sample 1) completes in 21 s. Bisected on
+that run by editing the servo in its netlist: the pair at the first cut's 800/5, the 21 dumped units
+as one, or a smaller VSN branch changed nothing (stop at 1.47 us, just after the 1 us ramp); the FAST
+tail MTF at the first cut's 32/10 (560/10 built, ~47 pF of gate on minimum-size switches) moved the
+stop to 24.7 us, where RDY rises (24.9 us at tt) and SHORT releases the tail's gates. A 10 us or
+3 us ramp, the trapezoidal rule, and 10 aF or 1 fF from every node to ground (`cshunt`) did not
+carry it through either. Supply ramps are slow with the extracted pre-amplifier too: in the sign-off
+run on 8d38617 startup (10 us ramp) took 4.8 and 4.1 min at ss_cold and ff_hot (42 s at tt) and
+iref_absent 5.3 min at ff_hot (20 s at the other corners); the whole run took 32.5 min.
+Not fixed: the tail switches' drive of MTF/MTN (and the pair's source node) is where to look;
+`signoff/pending` holds the schematic CMRR as open.
+
 **X-loop lobe at 1.3 MHz after the CMRR changes (DDCC1, 0.0 dB at ss_cold with the extracted
 pre-amplifier; a design review measured 20 deg and ringing at 1.6 MHz after a 50 nA step).** Symptom:
 `xloop_pm` (`signoff sim ... xloop_pm --corner tt,ss_cold,ff_hot`, extracted) read DDCC1 at 102-112

@@ -33,9 +33,9 @@ one step of delay. DT is 10 us for the 1 kHz tone and 50 us for the long record.
 Not in the model: the OTA's finite DC gain and leakage, noise, the pre-amplifier's poles (above
 200 kHz), the second stage's poles beyond R3 with the load (stage2 reads -51.7 deg at its -3 dB point,
 one pole would be -45), mismatch (every parameter is taken at the nominal sample), the output's real
-swing (the model clips at the rails), the step that FAST's end gives the transistors' output (the
-servo's mirrors leave their 16x currents at different rates; the model switches GM, ISLEW and FP_OTA
-at once; `doc/failures.md`), and the amplifier switched off: with EN = 0 the model holds SHORT and
+swing (the model clips at the rails), the small step that FAST's end gives the transistors' output (17 mV
+of OUT's mean at tt in the settle run: the servo's nodes leave their FAST currents at different
+rates; the model switches GM, ISLEW and FP_OTA at once; `doc/failures.md`), and the amplifier switched off: with EN = 0 the model holds SHORT and
 keeps amplifying DC-coupled, where the transistors' bias is off.
 
 ## Parameter benches
@@ -58,12 +58,11 @@ The model then runs in Icarus (`benches/model/tb_model.sv`, every parameter pass
 
 ## Results
 
-From `make model` (tt: the benches model and model_ecg, 68.3 s wall) and `signoff sim
-signoff/subcia.toml model --corner ss_cold` (38.8 s) and `--corner ff_hot` (49.2 s), 2026-12-26, on
-this branch (each run two processes at a time, with other work sharing the machine). Parameters are
-from the block benches (the pre-amplifier extracted, the other blocks on the schematic); the `tr_`
-figures and `gain_tr_db` are the whole amplifier on transistors (pre-amplifier extracted, the rest
-schematic); `model_` figures and `gain_model_db` are the model's.
+From the whole sign-off run `signoff run signoff/subcia.toml` on commit 8d38617 (2026-12-26; the
+model bench at tt, ss_cold and ff_hot, model_ecg at tt). Parameters are from the block benches (the
+pre-amplifier extracted, the other blocks on the schematic); the `tr_` figures and `gain_tr_db` are
+the whole amplifier on transistors (pre-amplifier extracted, the rest schematic); `model_` figures
+and `gain_model_db` are the model's.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -75,27 +74,27 @@ schematic); `model_` figures and `gain_model_db` are the model's.
 | stage2_ktap | 0.05952 | 0.05952 | 0.05952 |
 | stage2_a2cm | 1.0e-4 | -4.5e-4 | 3.4e-4 |
 | stage2_cfb_y2_ff | 320.9 | 335.1 | 310.5 |
-| servo_gm_ns (FAST 0 / 1) | 1.680 / 24.29 | 1.747 / 24.62 | 1.551 / 22.42 |
-| servo_islew_pa (FAST 0 / 1) | 106.9 / 1673 | 104.1 / 1626 | 103.8 / 1671 |
-| servo_fp_ota_hz (FAST 0 / 1) | 36.5 / 453 | 38.6 / 473 | 35.1 / 410 |
-| servo_vos_mv | -0.0055 | -0.037 | 0.022 |
-| servo_cs_pf | 15.03 | 16.86 | 13.29 |
-| servo_cfb_servo_ff | 1.10 | 1.33 | 1.01 |
+| servo_gm_ns (FAST 0 / 1) | 1.175 / 18.03 | 1.228 / 17.73 | 1.081 / 17.10 |
+| servo_islew_pa (FAST 0 / 1) | 75.7 / 1264 | 73.8 / 1192 | 77.3 / 1300 |
+| servo_fp_ota_hz (FAST 0 / 1) | 171 / 1490 | 177 / 1478 | 165 / 1432 |
+| servo_vos_mv | 0.029 | -0.0032 | 0.0071 |
+| servo_cs_pf | 18.79 | 21.08 | 16.62 |
+| servo_cfb_servo_ff | 1.07 | 1.25 | 1.01 |
 | bias_t_rdy_us | 24.9 | 24.3 | 25.4 |
-| model_fhp_hz (GM/(2 pi (CS+CFB))) | 17.4 | 16.2 | 18.1 |
-| model_out_offset_mv (VOS/KTAP) | -0.092 | -0.62 | 0.37 |
-| gain_model_db (model) | 39.926 | 39.936 | 39.613 |
-| gain_tr_db (transistors) | 39.920 | 39.933 | 39.606 |
-| **gain_err_db** (row model_gain, <= 0.3 dB) | **0.0065** | **0.0036** | **0.0071** |
-| high-pass -3 dB, model / transistors (Hz) | 12.07 / 12.38 | 11.60 / 11.87 | 12.17 / 12.50 |
-| upper -3 dB, model / transistors (kHz) | 18.45 / 18.55 | 16.66 / 16.74 | 20.73 / 20.83 |
-| high-pass peaking, model / transistors (dB) | 2.04 / 2.10 | 1.86 / 1.90 | 2.14 / 2.20 |
+| model_fhp_hz (GM/(2 pi (CS+CFB))) | 9.78 | 9.12 | 10.16 |
+| model_out_offset_mv (VOS/KTAP) | 0.49 | -0.053 | 0.12 |
+| gain_model_db (model) | 39.953 | 39.962 | 39.642 |
+| gain_tr_db (transistors) | 39.929 | 39.942 | 39.618 |
+| **gain_err_db** (row model_gain, <= 0.3 dB) | **0.024** | **0.019** | **0.024** |
+| high-pass -3 dB, model / transistors (Hz) | 9.26 / 9.32 | 8.68 / 8.73 | 9.45 / 9.52 |
+| upper -3 dB, model / transistors (kHz) | 18.38 / 18.54 | 16.60 / 16.72 | 20.65 / 20.82 |
+| high-pass peaking, model / transistors (dB) | 0.378 / 0.370 | 0.348 / 0.339 | 0.395 / 0.386 |
 
 The last three rows are `model_hp_hz`, `model_bw_hz`, `model_hp_peak_db` (the model on 38 tones from
 2 Hz to 40 kHz) against `tr_hp_hz`, `tr_bw_hz`, `tr_hp_peak_db` (the transistors' .ac sweep), both
 read by `benches/post/subcia_meas.ac_figures`, the ac bench's own measurement; no row judges them.
 
-The long record (bench model_ecg, tt, from the same `make model`): 62 s of the ECG-like record of
+The long record (bench model_ecg, tt, from the same sign-off run): 62 s of the ECG-like record of
 `tests/cases/ecg_record.py` (72 beats a minute, R wave 1 mV) with +30 mV of electrode offset, run with
 and without 20 mV of 50 Hz common mode; the first 2 s hold EN rising, RDY, FAST and the servo's
 settling, the next 60 s are the record.
@@ -103,11 +102,11 @@ settling, the next 60 s are the record.
 | figure | tt | row |
 |---|---|---|
 | record_s (carried without touching a rail) | 60 s | model_ecg_length, >= 60 s |
-| hum_in_uv (50 Hz of the difference of the two runs, over the record, / the model's 1 kHz gain) | 0.016 uV | model_ecg_hum, <= 10 uV |
+| hum_in_uv (50 Hz of the difference of the two runs, over the record, / the model's 1 kHz gain) | 0.011 uV | model_ecg_hum, <= 10 uV |
 
 The hum figure rests on the pre-amplifier's common-mode gain at the nominal sample (a1cm 1.7e-9),
 that is on its systematic part alone; the CMRR under mismatch is the `cmrr` row's, on the
-transistors (72.6 dB worst where the runs converge), and the model does not carry it.
+transistors (72.6 dB worst over its 120 runs), and the model does not carry it.
 
 ![model response](model_response.png)
 
@@ -122,12 +121,11 @@ first 100 ms after EN rises (OUT at the rail while SHORT holds with +30 mV of of
 
 ## Planted fault
 
-`tests/faults/servo_ref_pair_narrow.patch` draws the servo OTA's REF-side input device MPR at W=80
-instead of W=800. The servo bench reads servo_vos_mv = 92 mV at tt (against -0.0055 mV), the model's
+`tests/faults/servo_ref_pair_narrow.patch` draws the servo OTA's REF-side input device MPR at W=400
+instead of W=4000. The servo bench reads servo_vos_mv = 131 mV at tt (against 0.029 mV), the model's
 output sits at a rail and carries none of the record: `model_ecg.record_s` = 0 s (row
 model_ecg_length), run by hand with `signoff sim signoff/subcia.toml model_ecg --corner tt` in a
-patched copy. Its [[fault]] entry is in signoff/subcia.toml; the sign-off's fault check itself was
-not run here.
+patched copy; the sign-off run above caught it too (its fault check: 4 of 4 faults).
 
 ## Tests
 
