@@ -54,8 +54,8 @@ Findings R1-R9
    * - R7
      - servo bypass with electrode offset
      - ``make bypass`` (tt)
-     - current design, pre-amplifier extracted (``make bypass``, 2026-12-25): DC gain 39.73 dB; over +/-30 mV of offset X3 current -3.62 to +3.58 uA, VMID current -4.68 to +4.61 uA, supply 13.7-19.8 uA; recovery after BYP falls 76.2 ms (FAST tied low). With the settle logic acting (d_cosim; ``make bypass``, tt, 2026-12-26): recovery 54 ms, DC gain 39.73 dB. Before the CMRR changes: 39.6 dB, X3 -3.6 to +1.6 uA, VMID -4.7 to +2.6 uA, supply 13.1-18.3 uA, 76.3 ms
-     - shown; FAST's end disturbs OUT (note below)
+     - current design, pre-amplifier extracted, the settle logic acting (``make bypass``, tt, 2026-12-26, the design of 8d38617): DC gain 39.73 dB; over +/-30 mV of offset X3 current -3.62 to +3.58 uA, VMID current -4.68 to +4.61 uA, supply 13.7-19.87 uA; recovery after BYP falls 24.4 ms (54 ms with the first-cut servo, 76.2 ms with FAST tied low). Before the CMRR changes: 39.6 dB, X3 -3.6 to +1.6 uA, VMID -4.7 to +2.6 uA, supply 13.1-18.3 uA, 76.3 ms
+     - shown (note below)
    * - R8
      - one-sided gain losses, C_FB
      - ``ac`` and ``func`` at every corner; R3/R4 = 84/5 units in ``netlist/subcia.spice``
@@ -81,10 +81,12 @@ Notes on the open findings
   VSS. Each DDCC now holds its class-AB gates and their bias nodes off while its own bias is absent
   (a copy of its VBN branch against a fixed long-PMOS pull-up, ``doc/failures.md``). Figures above
   are from the whole run (rows ``iref_absent``, ``iref_absent_peak``, ``startup``).
-- **R7.** The bypass run is at tt only (figures in the table). The servo's split output (the
+- **R7.** The bypass run is at tt only (figures in the table). With BYP high and 30 mV of offset the
+  supply reaches 19.87 uA, within the idd row's 20 uA (taken with the servo closed) by 0.13 uA. The
+  servo's split output (the
   peaking's fix, below) moved its mirror nodes' poles from ~35 Hz to ~1 kHz, so when FAST ends the
   OTA's nodes follow its tail within a few ms: OUT's mean dips 17 mV where it dipped ~0.5 V, and
-  settle from EN is 27.6 ms (54.1 ms before; ``doc/failures.md``).
+  settle from EN is 27.6 ms (54.1 ms before) and recovery after BYP 24.4 ms (``doc/failures.md``).
 
 Cases of the second review of the plan
 ---------------------------------------
