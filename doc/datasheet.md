@@ -298,8 +298,8 @@ less of.
 - The kit's skew corners (sf, fs) and the crossings of every block beyond its shortest bench
   (`doc/crossings.md` lists what ran there).
 - Noise in transient (ngspice's devices are silent there): every noise figure is .noise's estimate.
-- The bypass and settle runs at ss_cold and ff_hot; the bypass run is a make target at tt, not rerun
-  with the split-output servo.
+- The bypass and settle runs at ss_cold and ff_hot; the bypass run is a make target at tt (recovery
+  after BYP falls 24.4 ms, `doc/design_review.rst` R7).
 - The settle logic's gate-level netlist beside the transistors (d_cosim runs the RTL), and KLayout
   DRC of its routed block (the router's own check only).
 - The layout of every block but the pre-amplifier: their areas above are estimates.
