@@ -168,3 +168,6 @@ With FAST the output reaches VDD/2 within ~10 ms of EN (1 ms means), but when FA
 servo's switch back to its normal tail pulls OUT's mean ~0.5 V low (0.90 to 0.40 V in 5 ms), and the
 normal-rate servo takes ~35 ms to bring it back: settle_ms is 54.1 ms, not ~10 ms; the recovery after
 BYP shows the same step (doc/failures.md).
+The figures of this section are from the first-cut servo. With the split-output servo (its mirror
+nodes' poles near 1 kHz) the dip when FAST ends is 17 mV, settle_ms 27.6 ms (sign-off run on 8d38617)
+and the recovery after BYP 24.4 ms (`make bypass`, tt, the same design).

@@ -4,9 +4,9 @@ Current-mode biopotential instrumentation amplifier for wearable ECG and EMG sen
 1.62-1.98 V, 0-70 C, untrimmed. Gain 40 dB, AC-coupled by an integrator servo (5-50 Hz high-pass),
 upper corner above 10 kHz, under 20 uA.
 
-Figures are from the sign-off run `signoff run signoff/subcia.toml` inside the fresh-clone
-`.ci/run` of 2026-12-26 on commit 692deff (ngspice 45, the SKY130 kit, Icarus 13, Verilator 5,
-OpenROAD-flow-scripts on sky130hd) unless a row names another run. "Extracted" means the
+Figures are from the sign-off run `signoff run signoff/subcia.toml` of 2026-12-26 on commit 8d38617
+(ngspice 45, the SKY130 kit, Icarus 13, Verilator 5, OpenROAD-flow-scripts on sky130hd) unless a row
+names another run. "Extracted" means the
 pre-amplifier as its extracted layout (capacitance) with every other analog block as transistors on
 its schematic: every whole-amplifier row is taken so. "Model" means `model/subcia.sv` with
 parameters from block benches of the same corner. Plots: `make datasheet-plots` (benches/report/datasheet_plots.py)
@@ -180,6 +180,9 @@ operating points from a power-up (test conditions above).
 Power-up figures of the same run: OUT's drift over the power-up's last 50 ms at most 0.052 mV
 (outdc, ss_cold sample 12; 0.00055 mV in the cmrr runs, whose power-up has no offset to hold), VMID's
 at most 0.00001 mV; every later operating point within 0.25 mV of the power-up's OUT (`pu_op_dev_mv`).
+Another draw of samples (`signoff sim signoff/subcia.toml cmrr outdc --corner tt,ss_cold --samples 20
+--seed 7 --at vcm=0.3`, the same design, 2026-12-26): 80 of 80 runs measured, CMRR at least 78.58 dB,
+with offset 74.14 dB, out_dc at most 8.54 mV.
 
 **CMRR on the schematic** (`make cmrr-schematic`: the same 120 runs with every block on the
 schematic, outside CI, 2026-12-26 on commit 8d38617): not measured. 117 of the 120 power-up

@@ -475,7 +475,9 @@ ramp, 250 ms, trapezoidal rule; `signoff sim signoff/subcia.toml cmrr --corner t
 --samples 20 --at vcm=0.3,0.7 -j 4`): 120 of 120 cmrr runs, worst 72.57 dB, with offset 68.74 dB;
 outdc (`--corner ss_cold,ff_hot --samples 20`) 40 of 40, worst 12.55 mV; another draw of samples
 (`--seed 7`, tt, vcm 0.3 V, cmrr and outdc) 40 of 40, worst 80.13 dB, 74.13 dB and 8.94 mV. Figures
-with the built servo are in the sign-off run (README).
+with the built servo are in the sign-off run (README); another draw with it (`--seed 7`, tt and
+ss_cold, vcm 0.3 V, cmrr and outdc, 1 us ramp, 300 ms) measured 80 of 80 runs: CMRR at least 78.58
+dB, with offset 74.14 dB, out_dc at most 8.54 mV.
 - First cut of the power-up: CLK's pulse, held at 0 V by its amplitude alone, still set breakpoints at
   each of its 10 ns edges, so the transient took ~0.8 us steps (20 ms in 98 s); fix: the pulse's
   delay past the record's end (20 ms in 13 s).
