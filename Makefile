@@ -12,6 +12,8 @@
 #   make area        each block's device area, footprint and estimated drawn area
 #   make bypass      design-review run (R7)
 #   make cmrr-terms  the cmrr bench on the schematic with the X and Z copies' Vds margins (outside CI)
+#   make cmrr-schematic  the cmrr rows' 120 runs on the schematic (outside CI)
+#   make enlow       supply current and OUT with EN low at the three corners (datasheet)
 #   make iref-absent the iref_absent rows' bench (R6) at the three corners
 #   make logic     the settle logic's self-checking bench and reset test in Icarus (needs model/subcia.sv)
 #   make flow      the settle logic through the stock OpenROAD flow, slow and fast corners (~1 min)
@@ -134,9 +136,6 @@ crossings: setup netlist
 bypass: netlist
 	$(SIM) bypass --corner tt | tee build/bypass.log
 
-# The cmrr rows' bench on the schematic with probe=1: beside each CMRR and its terms, vds_margin_mv
-# (the extracted pre-amplifier's devices carry other names, so the sign-off's runs print no margin).
-# 120 runs; the figures go in doc/failures.md.
 # The cmrr rows on the schematic (the sign-off runs them with the pre-amplifier extracted): the same
 # 120 runs at the three corners, 20 fixed-seed samples, both vcm ends; spec_table.py prints the rows.
 cmrr-schematic: netlist
@@ -145,6 +144,10 @@ cmrr-schematic: netlist
 	  -j $(JOBS) --out build/cmrr_schematic | tee build/cmrr_schematic.log
 	python3 benches/report/spec_table.py build/cmrr_schematic/spec --config $(CONFIG) --pending signoff/pending
 
+# The cmrr rows' bench on the schematic with probe=1: beside each CMRR and its terms, vds_margin_mv
+# (the extracted pre-amplifier's devices carry other names, so the sign-off's runs print no margin).
+# 120 runs; the figures go in doc/failures.md (first-cut servo: with the split-output servo the
+# power-up stops on the schematic, as in cmrr-schematic).
 cmrr-terms: netlist layout
 	$(SIM) cmrr --schematic --corner tt,ss_cold,ff_hot --samples 20 --at vcm=0.3,0.7 --at probe=1 \
 	  -j $$(nproc) --out build/cmrr_terms | tee build/cmrr_terms.log

@@ -158,7 +158,8 @@ design-review run, figures in `doc/design_review.rst`),
 `make iref-absent` (the iref_absent rows' bench at the three corners), `make enlow` (supply current
 and OUT with EN low at the three corners, for the datasheet), `make cmrr-schematic` (the cmrr rows'
 120 runs on the schematic; their power-up stops there, `signoff/pending`), `make cmrr-terms` (the cmrr
-bench on the schematic with the copies' Vds margins), `make layout` (the pre-amplifier's GDS and
+bench on the schematic with the copies' Vds margins; its power-up stops there as cmrr-schematic's
+does, so its figures in `doc/failures.md` are from the first-cut servo), `make layout` (the pre-amplifier's GDS and
 its LVS schematic in build/layout; `make test` runs it) and `make layout-png`.
 
 ## Files
