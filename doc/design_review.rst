@@ -164,8 +164,8 @@ said). Its findings, and where each stands:
        extracted cmrr samples)
      - the cause was gmin stepping's path through a latched branch that only its shunts create (case
        L1 below); the cmrr and outdc benches now find every operating point by plain Newton from a
-       power-up's end state, and ``gminfactor`` left the sign-off options; the sign-off run on 8d38617
-       measures all 120 cmrr and 60 outdc runs
+       power-up's end state; the sign-off run on 8d38617 measures all 120 cmrr and 60 outdc runs
+       (``gminfactor=3`` stays in the options for the benches that still step gmin)
      - fixed (the bench)
    * - D3
      - major

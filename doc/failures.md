@@ -466,9 +466,12 @@ FAST stays 0) ends in the working state in every sample, those that gmin steppin
 nA-level sink bias VBN so that nothing drives GP. Fix: the cmrr and outdc benches power the
 amplifier up (`benches/inc/powerup.spice`), write the end state with `wrnodev`, read it back as
 `.nodeset` lines of a second pass of the same deck (`benches/inc/nodeset_pass.sh`), and find every
-operating point by plain Newton from there; gminfactor left the sign-off options (ac, noise,
-servo_pm, xloop_pm, idd, func, startup, iref_absent and the model's benches at the three corners
-found their operating points without it). With the first-cut servo, runs that had converged before
+operating point by plain Newton from there. The other benches still find theirs by gmin
+stepping: with the first-cut servo ac, noise, servo_pm, xloop_pm, idd, func, startup, iref_absent
+and the model's benches found them at the three corners without `gminfactor=3`, so it left the
+sign-off options; with the split-output servo the sign-off run on 8d38617 (without it) found every
+one, but `make test`'s servo_pm on the schematic (tt) found none, and with `gminfactor=3` it does
+(the fresh-clone CI of 844b2bf failed there), so the option is back. With the first-cut servo, runs that had converged before
 read the same CMRR to the printed digits (tt vcm 0.3 V samples 1, 2, 3, 5): the second pass draws the
 same mismatch (`.option seed` is in the deck). Every run was then measured (first-cut servo, 10 us
 ramp, 250 ms, trapezoidal rule; `signoff sim signoff/subcia.toml cmrr --corner tt,ss_cold,ff_hot
