@@ -205,7 +205,7 @@ sample converged, the figures barely move: worst out_dc 12.1 mV (first cut), 11.
   they do not compare one for one.
   The rest of the amplifier at these sizes (`signoff sim signoff/subcia.toml ...`, pre-amplifier extracted):
   noise 9.01 / 8.74 uVrms (tt / ss_cold; the servo's share 2.80 uV at tt), idd 14.85 uA (tt), startup 372 /
-  500 / 329 us (tt / ss_cold / ff_hot; 306 / 477 / 146 for the first cut), iref_absent 0.373 / 0.607 uA
+  500 / 329 us (tt / ss_cold / ff_hot; 316 / 500 / 139 with attempt 2), iref_absent 0.373 / 0.607 uA
   (ss_cold / ff_hot), xloop_pm worst 51.2 deg (DDCC3, ff_hot; 56.4 tt, 60.8 ss_cold, against 53.7 / 58.6 /
   63.2 with the 4000 um2 pair: the larger pair's gates on TAP and VMID); `make model` met its rows (model
   against transistors 0.024 dB at 1 kHz; the model's peaking 0.378 dB against 0.370). Not run at these
