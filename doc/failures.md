@@ -209,7 +209,8 @@ sample converged, the figures barely move: worst out_dc 12.1 mV (first cut), 11.
   (ss_cold / ff_hot), xloop_pm worst 51.2 deg (DDCC3, ff_hot; 56.4 tt, 60.8 ss_cold, against 53.7 / 58.6 /
   63.2 with the 4000 um2 pair: the larger pair's gates on TAP and VMID); `make model` met its rows (model
   against transistors 0.024 dB at 1 kHz; the model's peaking 0.378 dB against 0.370). Not run at these
-  sizes: cmrr, func, bypass, outdc at ss_cold and ff_hot, the planted faults.
+  sizes by then: cmrr, func, bypass, outdc at ss_cold and ff_hot, the planted faults (all run since:
+  the sign-off run on 8d38617 and `make bypass`, README).
   Costs, not fixed:
   - Input offset sigma 0.295 mV against 0.212 mV for the first cut, 60 fixed-seed samples each at tt
     (`signoff sim benches/blocks/servo.toml servo_dc --corner tt --samples 60 --schematic`; the built cell
