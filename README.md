@@ -127,7 +127,8 @@ extracted, before the settle logic, the model and the flow were built): the one 
 (12.3 min then, 10-12 min with the settle logic; one ngspice thread) is the critical path, so more
 cores do not shorten it. The four benches added since (model, model_ecg, logic, flow) took 1 min 3 s
 wall and 2.7 CPU-minutes together at tt (`signoff sim ... model model_ecg logic flow -j 4`,
-2026-12-26). Since the split-output servo the settle transient is shorter (settle 27.6 ms, 7.9 min of run) and the supply-ramp benches longer (startup 4-5 min at ss_cold and ff_hot;
+2026-12-26). Since the split-output servo the settle transient is shorter (settle 27.6 ms, 7.9 min
+of run) and the supply-ramp benches longer (startup 4-5 min at ss_cold and ff_hot;
 `doc/failures.md`); `make typical` as a whole was not rerun.
 
 `make crossings` runs each block's shortest bench (and the DDCC's and the servo's DC benches) once
@@ -141,15 +142,18 @@ and fails on a missing tool or kit.
 
 `.ci/run` installs the packages, builds everything from source (netlists and the layout), runs
 `make test`, then `signoff run` whole on `signoff/preamp.toml` and on `signoff/subcia.toml` (both
-SIGNOFF PASS; `signoff/pending` holds only the project's own open items). CI_TIME_LINE
-The sign-off run on 8d38617 alone took 32 min 33 s on 8 cores (its four planted faults 290 s of it),
-over the 30 min aim: the power-up of each cmrr and outdc run costs 25-35 CPU-s (55 s went to gmin
-stepping before), but the supply ramps of startup and iref_absent became slow with the split-output
-servo (4-5 min for a run at ss_cold and ff_hot, `doc/failures.md`), and the one settle transient
-(7.9 min) started only 19.7 min into the run, once the rows before it had their cores. The long benches (cmrr, outdc,
-func, settle, bypass) use ngspice's KLU solver, which gives the same figures in 0.55-0.72 of the
-time (`doc/failures.md`). On 2 cores the same work (~185 CPU-minutes in the run on 8d38617) would
-take about 95 minutes (estimated, not run), within CI's 120 min.
+SIGNOFF PASS; `signoff/pending` holds only the project's own open items). On a fresh clone with an
+empty HOME it took 34 min 29 s on 8 cores (2026-12-26, commit 2b7f787, nothing else running; the
+rows of subcia.toml 28.6 min of it, its four planted faults 307 s), rc 0, with every figure of the
+table above the same to the printed digits (the run on 8d38617 quoted above had the same design and
+benches but no `gminfactor=3`, which `make test` needed back). That is over the 30 min aim: the
+power-up of each cmrr and outdc run costs 25-35 CPU-s (55 s went to gmin stepping before), but the
+supply ramps of startup and iref_absent became slow with the split-output servo (4-5 min for a run
+at ss_cold and ff_hot, `doc/failures.md`; the IREF-absent fault reruns them), and the one settle
+transient (7.9 min) starts about 20 min into the run, once the rows before it have their cores. The
+long benches (cmrr, outdc, func, settle, bypass) use ngspice's KLU solver, which gives the same
+figures in 0.55-0.72 of the time (`doc/failures.md`). On 2 cores the same work (~205 CPU-minutes in
+that CI run) would take about 105 minutes (estimated, not run), within CI's 120 min.
 
 Other targets: `make model` (the model's benches at tt and the 60 s ECG-like record), `make
 logic` (the settle logic's bench and reset test), `make flow` (its OpenROAD flow, about a minute),
