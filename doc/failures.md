@@ -220,7 +220,10 @@ sample converged, the figures barely move: worst out_dc 12.1 mV (first cut), 11.
     units gave 0.42 / 0.43 dB (tt / ff_hot; the largest of 1/(1+T) with servo_ac's loop gain T, in a copy of
     that deck, which read 2.11 dB for the first cut against the whole amplifier's 2.10) for an estimated
     0.28 mV. A 20-sample run of an earlier bias read 0.168 mV: the netlist's order decides which device
-    draws which random number, and 20 samples do not pin sigma.
+    draws which random number, and 20 samples do not pin sigma. Each side's 21 dumped units are one
+    instance with m=21 (MXND, MXPD), and ngspice gives an m= instance one mismatch draw, where 21
+    separate units would average 21: the split's simulated offset term is pessimistic by up to ~1.4x.
+    No run with 21 separate instances was made.
   - Leakage at ff_hot: NSC 10.3 %, POC 12.9 %, NSF 2.83 %, NSD 2.83 % of their branch currents (budget 1 %),
     every other node <= 0.48 % (NS/NR 0.24 %, 2.7 % before). The kit's junction leakage at 70 C is ~0.06 pA
     per um of diffusion width (NMOS drains and sources, PMOS sources; PMOS drains ~100x less), so a node's
